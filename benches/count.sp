@@ -1,0 +1,51 @@
+bukit-clock scanned count against the clock frequency
+.include ../spice/bukit_clock.spice
+.param vdd=1.8 vctrl=0.9
+
+* supply, control and enable through real source impedances
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source vdd 0.5
+Vground vss 0 0
+Vcontrol vctrl_source 0 {vctrl}
+Rcontrol vctrl_source vctrl 1k
+Venable en_source 0 PWL(0 0 5n 0 5.1n {vdd} 1u {vdd} 1.0001u 0)
+Renable en_source en 100
+
+Xdut vdd vss en vctrl clk clk_div8 bukit_clock
+Cclk clk vss 50f
+
+* tester pins
+Vref ref_source 0 PULSE(0 {vdd} 0 1n 1n 49n 100n)
+Rref ref_source ref_clk 50
+Cref ref_clk 0 5f
+Vreset reset_source 0 PWL(0 0 10n 0 11n {vdd})
+Rreset reset_source rst_n 50
+Creset rst_n 0 5f
+Vtest test_source 0 PWL(0 0 20n 0 21n {vdd})
+Rtest test_source test_en 50
+Ctest test_en 0 5f
+
+* test logic in Verilator
+Ain [ref_clk rst_n test_en clk_div8] [ref_d rst_n_d test_en_d clk_div8_d] input_bridge
+Acounter [ref_d rst_n_d test_en_d clk_div8_d] [scan_d gate_d] freq_counter_model
+Aout [scan_d gate_d] [scan_out gate] output_bridge
+Rscan scan_out 0 1k
+Rgate gate 0 1k
+
+.model input_bridge adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
+.model output_bridge dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
+.model freq_counter_model d_cosim simulation="$ROOT/build/cosim/freq_counter_cosim.so" delay=10p
+
+* The ring runs near 1 GHz, so the step is held to a few picoseconds. Samples start
+* at 250 ns, before the gate opens, to keep the waveform file small.
+.options method=gear
+.save v(clk) v(scan_out) v(gate) v(ref_clk)
+.tran 4p 2.4u 250n 4p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata count.dat v(clk) v(scan_out) v(gate) v(ref_clk)
+.endc
+.end

@@ -1,0 +1,69 @@
+"""Trim search of vctrl to a target frequency, and the macro's bench circuit."""
+
+from . import spice, wave
+
+TARGET_HZ = 1.0e9
+TOLERANCE = 0.005
+STEPS = 4
+FIRST_GUESS = 0.9
+GUESSED_GAIN = 1.0e9
+SETTLE = 10e-9
+STOP = 25e-9
+
+CIRCUIT = """
+.param vctrl={vctrl} vdd={vdd}
+Vsupply vdd_source 0 {{vdd}}
+Rsupply vdd_source vdd 0.5
+Vground vss 0 0
+Vcontrol vctrl_source 0 {{vctrl}}
+Rcontrol vctrl_source vctrl 1k
+Venable en_source 0 PWL(0 0 0.2n 0 0.3n {{vdd}})
+Renable en_source en 100
+Xdut vdd vss en vctrl clk clk_div8 bukit_clock
+Cclk clk vss 50f
+.options method=gear
+.tran 2p {stop}
+.save {saved}
+"""
+
+LOADS = [f"@m.xdut.xcore.xstage{stage}.{device}.msky130_fd_pr__pfet_01v8[id]" for stage in (1, 2, 3) for device in ("xmpp", "xmpn")]
+CONVERTER = "@m.xdut.xcore.xbias.xmd.msky130_fd_pr__nfet_01v8[id]"
+VECTORS = ["v(xdut.ringp)", "v(xdut.ringn)", "v(clk)", "i(vsupply)", CONVERTER, *LOADS]
+
+
+def ring_frequency(waves, start=SETTLE):
+    """Frequency of the differential ring output, 0 where it does not oscillate."""
+    difference = waves["v(xdut.ringp)"] - waves["v(xdut.ringn)"]
+    return wave.frequency(waves["time"], difference, 0.0, start)
+
+
+def run(name, vctrl, vdd, stop=STOP):
+    return spice.simulate(name, CIRCUIT.format(vctrl=f"{vctrl:.6f}", vdd=f"{vdd:.4f}", stop=f"{stop * 1e9:g}n", saved=" ".join(VECTORS)), VECTORS)
+
+
+def next_guess(points, target=TARGET_HZ):
+    """Secant step on the two last points, or the guessed gain from one; oscillating points only."""
+    live = [(vctrl, frequency) for vctrl, frequency in points if frequency > 0]
+    if not live:
+        return points[-1][0] + 0.2
+    if len(live) == 1:
+        vctrl, frequency = live[-1]
+        return vctrl + (target - frequency) / GUESSED_GAIN
+    (v1, f1), (v2, f2) = live[-2], live[-1]
+    if f2 == f1:
+        return v2 + (target - f2) / GUESSED_GAIN
+    return v2 + (target - f2) * (v2 - v1) / (f2 - f1)
+
+
+def search(vdd, name="trim", target=TARGET_HZ):
+    """The vctrl of target at vdd, with the waveforms of its last run. Fails after STEPS runs."""
+    vctrl, points = FIRST_GUESS, []
+    for step in range(STEPS):
+        waves = run(f"{name}{step}", vctrl, vdd)
+        frequency = ring_frequency(waves)
+        points.append((vctrl, frequency))
+        print(f"{name} step {step}: vctrl {vctrl:.4f} V gives {frequency / 1e9:.4f} GHz", flush=True)
+        if frequency > 0 and abs(frequency / target - 1) <= TOLERANCE:
+            return vctrl, frequency, waves
+        vctrl = min(max(next_guess(points, target), 0.0), vdd)
+    raise RuntimeError(f"{name}: no vctrl within {TOLERANCE:.1%} of {target / 1e9:g} GHz after {STEPS} runs: {points}")

@@ -1,0 +1,14 @@
+* bukit-clock macro
+
+.include vco_core.spice
+.include cmos_conv.spice
+.include tspc_div8.spice
+
+.subckt bukit_clock vdd vss en vctrl clk clk_div8
+Xcore vdd vss en vctrl ringp ringn vco_core
+Xconv vdd vss en ringp ringn clk cmos_conv
+Xdivider vdd vss clk clk_div8 tspc_div8
+
+* estimated wire load of the divided clock to the test logic
+Cwire_div8 clk_div8 vss 20f
+.ends bukit_clock

@@ -1,0 +1,39 @@
+* Control voltage to bias current
+
+.subckt vtoi vdd vss en vctrl vbp
+
+* enable inverter
+XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one keeper gate
+XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives one keeper gate
+
+* degenerated converter
+XMD pgate vctrl source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ long, its drain follows vdd; wide for a low VGS
+XR source rbottom vss sky130_fd_pr__res_high_po w=1.41 l=12 $ about 3 kOhm, 67 uA at vctrl 0.9 V (tt)
+XMS rbottom en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on-resistance small against the resistor
+
+* PMOS mirror
+* Both mirror devices sit under a cascode on the common bias vcas, so their VSD
+* is equal and does not follow vdd. At L = 0.15 um and low VSG their current moves
+* by more than 10 % per 100 mV of VSD, which a plain mirror turned into supply pushing.
+XMPD pdiode pgate vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=200.6 ps=200.6 $ VSG at most 0.93 V at ss_cold, vctrl 1.3 V
+XMPDC pgate vcas pdiode vdd sky130_fd_pr__pfet_01v8 w=140 l=0.25 nf=28 ad=40.6 as=40.6 pd=280.6 ps=280.6 $ cascode, wide for headroom under XMPD
+XMPM pmirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=200.6 ps=200.6 $ same as XMPD, one to one
+XMPC ngate vcas pmirror vdd sky130_fd_pr__pfet_01v8 w=140 l=0.25 nf=28 ad=40.6 as=40.6 pd=280.6 ps=280.6 $ same as XMPDC
+
+* cascode bias
+* Always on, so the cascodes conduct at enable and whenever vctrl starts from 0 V.
+XMBC vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VSG near 1.2 V, leaves about 0.2 V VSD on the mirror
+XMBS vcas vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 uA
+
+* NMOS mirror
+XMND ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ long, small gate area for a fast start
+XMNM vbp ngate vss vss sky130_fd_pr__nfet_01v8 w=49 l=1 nf=10 ad=14.21 as=14.21 pd=98.58 ps=98.58 $ 3.5 times XMND, drain follows vdd
+
+* vbp diode
+XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ L and current density of the ring loads, which mirror it two to one
+
+* standby keeper
+* While en is low a few microamperes hold the chain just above threshold, so vbp
+* rests near vdd - |VTP| and moves only by the loads' overdrive at enable.
+XMK pgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 5 uA
+.ends vtoi

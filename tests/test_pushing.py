@@ -1,0 +1,42 @@
+"""Tests of the pushing slope and the trim search."""
+
+import pytest
+
+from bukit import pushing, trim
+
+
+def test_pushing_of_linear_supply_law():
+    print("pushing of a ring that gains 1% per 100 mV")
+    supplies = [1.70, 1.75, 1.80, 1.85, 1.90]
+    frequencies = [1e9 * (1 + 0.1 * (supply - 1.8)) for supply in supplies]
+    assert pushing.steepest(supplies, frequencies) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_pushing_takes_steepest_step_of_either_sign():
+    supplies = [1.70, 1.75, 1.80, 1.85, 1.90]
+    falling_last = [1.000e9, 1.001e9, 1.002e9, 1.003e9, 0.990e9]
+    falling_first = [0.990e9, 1.003e9, 1.002e9, 1.001e9, 1.000e9]
+    assert pushing.steepest(supplies, falling_last) == pytest.approx(0.013e9 / 0.05 * 0.1 / 1.002e9 * 100)
+    assert pushing.steepest(supplies, falling_first) == pytest.approx(0.013e9 / 0.05 * 0.1 / 1.002e9 * 100)
+
+
+def test_pushing_refuses_a_stopped_ring():
+    with pytest.raises(ValueError):
+        pushing.steepest([1.7, 1.8, 1.9], [1e9, 0.0, 1e9])
+    with pytest.raises(ValueError):
+        pushing.steepest([1.7, 1.9], [1e9, 1e9])
+    with pytest.raises(ValueError):
+        pushing.steepest([1.9, 1.8, 1.7], [1e9, 1e9, 1e9])
+
+
+def test_secant_step_lands_on_a_linear_law():
+    law = lambda vctrl: 2e9 * (vctrl - 0.4)
+    points = [(0.9, law(0.9)), (0.95, law(0.95))]
+    assert trim.next_guess(points) == pytest.approx(0.9)
+    points = [(0.7, law(0.7)), (1.2, law(1.2))]
+    assert trim.next_guess(points) == pytest.approx(0.9)
+
+
+def test_secant_step_moves_up_from_a_stopped_ring():
+    assert trim.next_guess([(0.9, 0.0)]) == pytest.approx(1.1)
+    assert trim.next_guess([(0.9, 0.8e9)]) == pytest.approx(1.1)
