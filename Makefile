@@ -7,7 +7,19 @@ NGSPICE := ngspice
 RTL := rtl/freq_counter.sv
 COSIM := build/cosim/freq_counter_cosim.so
 
-.PHONY: cosim test-logic logic-reset logic-bench
+.PHONY: all main test cosim test-logic logic-reset logic-bench
+
+# Build everything that the benches load
+all: cosim
+
+# Run the whole circuit at typical: count scanned against the waveform
+main: cosim
+	signoff sim signoff/bukit_clock.toml count --corner tt
+
+# Run the measurement tests and the logic tests
+test: cosim
+	python3 -m pytest -q tests
+	$(MAKE) test-logic
 
 # Build the Verilator model for d_cosim
 cosim: $(COSIM)
