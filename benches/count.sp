@@ -47,5 +47,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata count.dat v(clk) v(scan_out) v(gate) v(ref_clk)
+rusage time
 .endc
 .end

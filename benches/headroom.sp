@@ -27,5 +27,6 @@ set wr_singlescale
 set wr_vecnames
 tran 2p 20n
 wrdata headroom.dat v(xdut.xcore.ring1p)
+rusage time
 .endc
 .end

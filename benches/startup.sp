@@ -22,5 +22,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata startup.dat v(en) v(xdut.ringp) v(xdut.ringn) v(clk) v(xdut.xcore.vbp)
+rusage time
 .endc
 .end

@@ -22,5 +22,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata ramp.dat v(xdut.ringp) v(xdut.ringn) v(clk)
+rusage time
 .endc
 .end

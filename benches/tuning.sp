@@ -28,5 +28,6 @@ alterparam vctrl=1.3
 reset
 run
 wrdata tuning_high.dat v(xdut.ringp) v(xdut.ringn)
+rusage time
 .endc
 .end

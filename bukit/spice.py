@@ -35,7 +35,7 @@ def simulate(name, body, vectors, folder=None):
     deck.write_text("\n".join([
         f"* {name}", header, cells, f'.include "{ROOT}/spice/bukit_clock.spice"', body,
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        f"wrdata {data.name} {' '.join(vectors)}", ".endc", ".end", ""]))
+        f"wrdata {data.name} {' '.join(vectors)}", "rusage time", ".endc", ".end", ""]))
     print(f"running {name}", flush=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
