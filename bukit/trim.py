@@ -6,7 +6,7 @@ TARGET_HZ = 1.0e9
 TOLERANCE = 0.005
 STEPS = 4
 FIRST_GUESS = 0.9
-GUESSED_GAIN = 1.0e9
+GUESSED_GAIN = 2.5e9
 SETTLE = 10e-9
 STOP = 25e-9
 
@@ -42,17 +42,29 @@ def run(name, vctrl, vdd, stop=STOP):
 
 
 def next_guess(points, target=TARGET_HZ):
-    """Secant step on the two last points, or the guessed gain from one; oscillating points only."""
+    """Secant step on the two last oscillating points, or the guessed gain from one.
+
+    A step that lands at or below a vctrl where the ring stopped is pulled back to
+    halfway between that vctrl and the lowest oscillating one.
+    """
     live = [(vctrl, frequency) for vctrl, frequency in points if frequency > 0]
     if not live:
         return points[-1][0] + 0.2
     if len(live) == 1:
         vctrl, frequency = live[-1]
-        return vctrl + (target - frequency) / GUESSED_GAIN
-    (v1, f1), (v2, f2) = live[-2], live[-1]
-    if f2 == f1:
-        return v2 + (target - f2) / GUESSED_GAIN
-    return v2 + (target - f2) * (v2 - v1) / (f2 - f1)
+        guess = vctrl + (target - frequency) / GUESSED_GAIN
+    else:
+        (v1, f1), (v2, f2) = live[-2], live[-1]
+        if f2 == f1:
+            guess = v2 + (target - f2) / GUESSED_GAIN
+        else:
+            guess = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
+
+    lowest_live = min(vctrl for vctrl, _ in live)
+    stopped = [vctrl for vctrl, frequency in points if frequency <= 0 and vctrl < lowest_live]
+    if stopped and guess <= max(stopped):
+        guess = (max(stopped) + lowest_live) / 2
+    return guess
 
 
 def search(vdd, name="trim", target=TARGET_HZ):

@@ -1,0 +1,41 @@
+Design notes
+============
+
+These notes record how the first-cut sizes of bukit-clock were reached. The first part gives the figures of the project's own stretch rows at tt and the sizing that they led to. The second part keeps each design failure met on the way, with its cause and its fix. Every figure here is from the schematic with estimated wire loads, because the core is not drawn yet.
+
+Stretch rows at tt
+------------------
+
+FIGURES_AT_TT
+
+Design failures
+---------------
+
+Each entry gives what was seen, its cause, and the fix now in the netlist. The runs were single benches at one corner, made while the block was designed. They are not part of CI, which covers the same cases through the rows named at each fix.
+
+Plain PMOS mirror in vtoi
+   With the first vtoi, supply pushing came mostly from the bias current, which rose with vdd. The PMOS diode and its mirror sat at L = 0.15 um and low VSG, where their current moves by more than 10 % per 100 mV of VSD, and the mirror's VSD followed vdd. Both mirror devices now sit under a cascode on a common bias ``vcas``, so their VSD is equal and fixed. The cascode bias is always on, so that the cascodes conduct at enable and while vctrl starts from 0 V. Covered by the ``pushing`` row.
+
+Converter bias following the crossing
+   With the two amplifiers' bias node left free, it followed the ring's low common mode at every crossing, and each clock edge was delayed by a different amount. The shared bias node is now held by about 170 fF of long-channel gate capacitance (``XCBP``, ``XCBN``), so it settles at the average input level. Covered by the ``duty`` row.
+
+Converter tails too narrow
+   At ss_cold the tail devices, not the input devices, set the amplifier's slew, and the converter was too slow to follow the ring. The tails are now 48/0.15 (PMOS) and 24/0.15 (NMOS), and the enable switches above and below them are wide, because their drop is headroom lost at ss and 1.7 V. Covered by the ``duty`` and ``conv_startup`` rows at ss_cold.
+
+Shared tails between the two amplifiers
+   With one tail pair shared by both amplifiers the clock duty was 41 %. Each amplifier now has its own tails and enable switches, and only the filtered bias node is shared. Covered by the ``duty`` row.
+
+One rail setting the clock
+   Each amplifier makes one early and one late edge per cycle. When clk followed ``rail1`` alone its duty carried that skew. A second cross-coupled pair between the predrivers now pulls the two rails together, so clk follows their crossing. Covered by the ``duty`` and ``duty_mismatch`` rows.
+
+First cross-coupled pair latched at ss_cold
+   A first cross-coupled pair as strong as the restoring inverters held its state against the slow amplifier outputs at ss_cold, and clk stopped. The first pair is now a quarter of the restoring inverter, so the amplifier outputs still flip it. Covered by the ``conv_startup`` and ``duty`` rows at ss_cold.
+
+Divider leaking at ff_hot
+   At ff_hot the later TSPC stages see half periods of 100 ns when clk runs at 20 MHz, and their dynamic nodes leaked before the next edge. Weak keepers now hold ``x``, ``y`` and ``d`` in those stages. Covered by the ``count`` row at ff_hot.
+
+Keeper fighting the precharge
+   A keeper on ``x`` that was always on fought the input stage while it precharged. The ``x`` keeper now has a series clk switch, so it acts only while clk is high. Covered by the ``count`` row.
+
+Keepers in the first stage
+   With keepers in the first divider stage the divider divided by three at ff_cold near 2.6 GHz. The first stage's half periods are at most 25 ns, which its dynamic nodes hold at every corner, so it has no keepers (``tspc_div2_fast``). Covered by the ``count`` row at vctrl 1.3 V at ff_cold.

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan of bukit-clock was reviewed before any circuit was designed, by reading the specification and the plan and working concrete cases through them. A second reading of the plan added cases S1 and S2. Each finding below gives its failing case, its severity, the fix that the design now carries, and the test or run that covers it.
+
+A finding is closed only where the run that covers it was made and passed. Open findings are listed in ``signoff/pending`` or are waiting for a block that is not built yet. The runs named here are those of the full sign-off run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 18 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - R1
+     - A count bench that stops at 1.5 us loses the frame's last bits, which carry the count's last unit.
+     - blocks count and main_typ
+     - The count bench runs to 2.4 us, fails when the start or stop bit is missing, and drops en at 1.0 us, after the count is loaded.
+     - count bench at every corner, vctrl 0.9 and 1.3 V
+     - closed
+   * - R2
+     - At ss_cold, 1.7 V and vctrl 1.3 V the degenerated NMOS keeps only 65 mV above VDSAT when its drain is also vbp, and the loads get too little VSG for f_high.
+     - likely miss of f_high and supply_current
+     - The degenerated NMOS feeds a wide PMOS diode, whose current an NMOS mirror pulls from a separate vbp diode sized like the loads.
+     - headroom bench (own rows ``headroom_*``), tuning at ss_cold, supply_current at tt
+     - see README
+   * - R3
+     - A cross-coupled pair as wide as the input pair still lets every stage flip, so a latch fault cannot fail no_latch.
+     - blocks the planted fault
+     - The planted fault is the stage-one reset device driven by en instead of its inverse. The input NMOS sinks about ten times the load current.
+     - fault ``reset_polarity``
+     - open, the fault is not built
+   * - R4
+     - The loads' output conductance was missing from the pushing budget, and a cancellation tuned at tt can leave more than 1.5 %/100 mV elsewhere.
+     - likely miss of pushing
+     - Loads at L = 0.25 um, a cascoded PMOS mirror in vtoi, and a P/N ratio chosen on the ring at fixed vbp.
+     - pushing bench at every corner. The fixed-vbp bench that prints the three terms apart is not built.
+     - open, ``pushing_terms`` in ``signoff/pending``
+   * - R5
+     - The ring's outputs cross near 0.3 V, where an NMOS-input amplifier decides late on one edge and gives 37.5/62.5 % duty.
+     - likely miss of duty
+     - The converter is complementary, with NMOS and PMOS input pairs, and the duty bench prints the crossing level.
+     - duty bench at every corner (``duty.crossing_v``)
+     - see README
+   * - R6
+     - With clk_div8 slow or stopped the test logic waits for ever and scan_out stays low until rst_n.
+     - likely miss of the test mode
+     - Bounded waits for each returned edge, a valid bit, a counter cleared on the synchronised rising gate, and restart on any rising test_en.
+     - ``make test-logic`` on the RTL. The bench around the model is not built.
+     - open, ``logic_bench`` in ``signoff/pending``
+   * - R7
+     - vbp parked at vdd while disabled must fall about 0.78 V at enable, which takes 3 to 10 ns at ss.
+     - likely miss of startup at ss
+     - A 5 uA keeper holds the bias chain near threshold while en is low.
+     - startup bench, own stretch row ``vbp_settle``
+     - see README
+   * - R8
+     - At ff_hot and vctrl 1.3 V the ring runs past 2.0 GHz, and the divider was never run there.
+     - risk
+     - The count row runs at vctrl 0.9 and 1.3 V at every corner.
+     - count bench at ff_cold and ff_hot, vctrl 1.3 V
+     - see README
+   * - R9
+     - The benches' CPU time left no margin on the 30-minute aim.
+     - likely miss of the aim
+     - The count bench stops the ring after the load, and trim searches start from a fixed guess with at most four steps. Each bench's CPU time is recorded.
+     - the full sign-off run, with its CPU times in the README
+     - closed
+   * - R10
+     - Loads at L = 0.15 um are no current sources, so the ring current drifts far from k times the vtoi current and pushing grows.
+     - likely miss of pushing
+     - Loads and the vbp diode at L = 0.25 um, the longest that keeps f(1.3 V) above 1.21 GHz at ss_cold, with a designed ring-to-vtoi ratio k = 42.
+     - own stretch row ``ring_to_vtoi`` at every corner
+     - see README
+   * - R11
+     - f(1.3 V) at ff_cold can reach 2.3 to 2.8 times that at ss_cold, so clk_div8 can run faster than the logic is timed for.
+     - risk to the test path
+     - The fast corner is to be timed at 3.0 ns or at the highest clk_div8 period measured by the count bench.
+     - count bench at vctrl 1.3 V. The flow is not built.
+     - open, ``flow`` in ``signoff/pending``
+   * - R12
+     - One self-biased amplifier has 26 to 72 ps of rise and fall skew on the ring's real levels.
+     - likely miss of duty
+     - Two identical amplifiers with swapped inputs drive two cross-coupled pairs, so both edges pass through the same devices.
+     - duty and duty_mismatch rows
+     - see README
+   * - R13
+     - The live converter loads outp and outn unequally, which skews the ring's crossings.
+     - duty budget
+     - Each ring output sees one output branch and one bias branch of the converter, and stages one and two carry dummy input pairs.
+     - own stretch row ``ring_duty`` at every corner
+     - see README
+   * - S1
+     - With en high and vctrl at 0 V, as at PLL power-up, the reset releases and the ring may settle into in-phase oscillation as vctrl ramps up, which the latch flag does not see.
+     - likely miss of startup
+     - The cross-coupled pair is half the input pair and damps the in-phase mode. A bench holds vctrl at 0 V for 10 ns, ramps it to 0.9 V, and fails unless the ring ends antiphase at full swing with clk toggling.
+     - own rows ``ramp_start`` at every corner and ``ramp_start_mismatch`` over four samples
+     - see README
+   * - S2
+     - A restart while the gate is high, built as a reload of the gate timer, makes a six-period gate with no clear, so about 75 is scanned with valid set where 50 is correct.
+     - wrong count marked valid
+     - A restart drives the gate low and waits, within the same bound, for the returned gate to fall before it raises the gate again.
+     - ``make test-logic`` restarts in every state of the sequence
+     - closed on the RTL. The bench around the model is not built.
