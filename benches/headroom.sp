@@ -16,7 +16,7 @@ Cclk clk vss 50f
 op
 let deg_margin = @m.xdut.xcore.xbias.xmd.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmd.msky130_fd_pr__nfet_01v8[vdsat]
 let mirror_margin = @m.xdut.xcore.xbias.xmnm.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmnm.msky130_fd_pr__nfet_01v8[vdsat]
-let load_vdsat = abs(@m.xdut.xcore.xstage1.xmpp.msky130_fd_pr__pfet_01v8[vdsat])
+let load_vdsat = abs(@m.xdut.xcore.xring.xstage1.xmpp.msky130_fd_pr__pfet_01v8[vdsat])
 let vdd_now = v(vdd)
 let headroom_deg_mv = 1000 * deg_margin
 let headroom_mirror_mv = 1000 * mirror_margin
@@ -26,7 +26,7 @@ echo "supply_v = $&vdd_now"
 set wr_singlescale
 set wr_vecnames
 tran 2p 20n
-wrdata headroom.dat v(xdut.xcore.ring1p)
+wrdata headroom.dat v(xdut.xcore.xring.ring1p)
 rusage time
 .endc
 .end

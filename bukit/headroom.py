@@ -33,7 +33,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     log = (folder / "run.log").read_text()
     waves = wave.read_wrdata(folder / "headroom.dat")
-    margin = load_margin(waves["time"], waves["v(xdut.xcore.ring1p)"], printed(log, "supply_v"), printed(log, "load_vdsat_v"))
+    margin = load_margin(waves["time"], waves["v(xdut.xcore.xring.ring1p)"], printed(log, "supply_v"), printed(log, "load_vdsat_v"))
     print(f"headroom_load_mv = {margin * 1000:.1f}")
     return 0
 

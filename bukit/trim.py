@@ -26,9 +26,9 @@ Cclk clk vss 50f
 .save {saved}
 """
 
-LOADS = [f"@m.xdut.xcore.xstage{stage}.{device}.msky130_fd_pr__pfet_01v8[id]" for stage in (1, 2, 3) for device in ("xmpp", "xmpn")]
+LOADS = [f"@m.xdut.xcore.xring.xstage{stage}.{device}.msky130_fd_pr__pfet_01v8[id]" for stage in (1, 2, 3) for device in ("xmpp", "xmpn")]
 CONVERTER = "@m.xdut.xcore.xbias.xmd.msky130_fd_pr__nfet_01v8[id]"
-VECTORS = ["v(xdut.ringp)", "v(xdut.ringn)", "v(clk)", "i(vsupply)", CONVERTER, *LOADS]
+VECTORS = ["v(xdut.ringp)", "v(xdut.ringn)", "v(clk)", "v(vdd)", "v(xdut.xcore.vbp)", "i(vsupply)", CONVERTER, *LOADS]
 
 
 def ring_frequency(waves, start=SETTLE):

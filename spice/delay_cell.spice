@@ -10,8 +10,8 @@
 .subckt delay_cell vdd vss vbp rst inp inn outp outn
 
 * current-source loads
-XMPP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.4 mA at 1 GHz, longest L that keeps f(1.3 V) margin at ss_cold
-XMPN outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same as XMPP
+XMPP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 0.4 mA at 1 GHz, longest L that keeps f(1.3 V) margin at ss_cold
+XMPN outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ same as XMPP
 
 * input pair
 XMIP outn inp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ P/N ratio, sinks about ten times the load current

@@ -3,14 +3,8 @@
 .include vtoi.spice
 .include delay_cell.spice
 
-.subckt vco_core vdd vss en vctrl outp outn
-
-* bias
-Xbias vdd vss en vctrl vbp vtoi
-
-* reset driver
-XMRP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one reset gate
-XMRN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives one reset gate
+* Ring of three identical cells with equal loads on every output
+.subckt vco_ring vdd vss vbp enb outp outn
 
 * ring
 * Stage three's outputs return crossed to stage one. Only stage one's reset is driven.
@@ -47,4 +41,17 @@ Cring2n ring2n vss 5f
 Coutp outp vss 5f
 Coutn outn vss 5f
 Cvbp vbp vss 15f
+.ends vco_ring
+
+.subckt vco_core vdd vss en vctrl outp outn
+
+* bias
+Xbias vdd vss en vctrl vbp vtoi
+
+* reset driver
+XMRP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one reset gate
+XMRN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives one reset gate
+
+* ring
+Xring vdd vss vbp enb outp outn vco_ring
 .ends vco_core

@@ -30,7 +30,7 @@ XMND ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=4 ad=4.06 as=4.06 p
 XMNM vbp ngate vss vss sky130_fd_pr__nfet_01v8 w=49 l=1 nf=10 ad=14.21 as=14.21 pd=98.58 ps=98.58 $ 3.5 times XMND, drain follows vdd
 
 * vbp diode
-XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ L and current density of the ring loads, which mirror it two to one
+XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.35 nf=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ L and current density of the ring loads, which mirror it two to one
 
 * standby keeper
 * While en is low a few microamperes hold the chain just above threshold, so vbp

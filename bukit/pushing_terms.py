@@ -1,0 +1,116 @@
+"""Supply pushing split into the bias current and the ring at fixed vbp, with the ring's load, swing and drive terms."""
+
+import sys
+
+import numpy
+
+from . import spice, trim, wave
+
+SUPPLIES = (1.75, 1.80, 1.85)
+STEP = 0.10
+
+RING = """
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source vdd 0.5
+Vground vss 0 0
+Vbias vdd vbp {vsg:.6f}
+Venable en_source 0 PWL(0 0 0.2n 0 0.3n {vdd})
+Renable en_source en 100
+Vreset reset_source 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0)
+Rreset reset_source enb 100
+Xring vdd vss vbp enb ringp ringn vco_ring
+Xconv vdd vss en ringp ringn clk cmos_conv
+Xdivider vdd vss clk clk_div8 tspc_div8
+Cwire_div8 clk_div8 vss 20f
+Cclk clk vss 50f
+.options method=gear
+.tran 2p {stop}
+.save v(ringp) v(ringn)
+"""
+
+DC = """
+Vsupply vdd 0 {vdd}
+Vground vss 0 0
+Vbias vdd vbp {vsg:.6f}
+Voutput outp 0 {middle:.6f}
+Vother outn 0 0
+Xcell vdd vss vbp vss vss vss outp outn delay_cell
+Xbias vdd vss vdd vctrl vbp_free vtoi
+Vcontrol vctrl 0 {vctrl:.6f}
+.dc Vsupply {low} {high} {step}
+.save {saved}
+"""
+
+LOAD = "@m.xcell.xmpp.msky130_fd_pr__pfet_01v8[id]"
+DIODE = "@m.xbias.xmpb.msky130_fd_pr__pfet_01v8[id]"
+
+
+def slope_pct(low, middle, high, step=STEP):
+    """Central difference over the supply step, in percent of the middle value per 100 mV."""
+    if middle == 0:
+        raise ValueError("the middle value is zero, so no relative slope exists")
+    return 100.0 * (high - low) / middle * (0.1 / step)
+
+
+def ring_point(waves, start=trim.SETTLE):
+    """Frequency, single-ended swing and mid level of the ring after start."""
+    time, positive, negative = waves["time"], waves["v(ringp)"], waves["v(ringn)"]
+    frequency = wave.frequency(time, positive - negative, 0.0, start)
+    if frequency <= 0:
+        raise RuntimeError("the ring does not oscillate at fixed vbp")
+    late = positive[time >= start]
+    return frequency, float(numpy.ptp(late)), float((late.max() + late.min()) / 2)
+
+
+def terms(ring, load, diode):
+    """The pushing terms from (f, swing) of the ring and the load and diode currents at the three supplies."""
+    frequencies = [point[0] for point in ring]
+    swings = [point[1] for point in ring]
+    ring_pct = slope_pct(*frequencies)
+    load_pct = slope_pct(*load)
+    # f follows I / (C x swing), so a larger swing slows the ring
+    swing_pct = -slope_pct(*swings)
+    return {
+        "vtoi_pct": slope_pct(*diode),
+        "ring_pct": ring_pct,
+        "load_pct": load_pct,
+        "swing_pct": swing_pct,
+        "drive_pct": ring_pct - load_pct - swing_pct,
+    }
+
+
+def main():
+    corner = spice.corner()
+    print(f"pushing terms at {corner['name']}", flush=True)
+    vctrl, _, waves = trim.search(corner["vdd"])
+    late = waves["time"] >= trim.SETTLE
+    vsg = float(numpy.mean(waves["v(vdd)"][late] - waves["v(xdut.xcore.vbp)"][late]))
+    print(f"vbp held {vsg:.4f} V below the supply", flush=True)
+
+    ring = []
+    for supply in SUPPLIES:
+        body = RING.format(vdd=f"{supply:.4f}", vsg=vsg, stop=f"{trim.STOP * 1e9:g}n")
+        point = ring_point(spice.simulate(f"ring{round(supply * 1000)}", body, ["v(ringp)", "v(ringn)"]))
+        print(f"vdd {supply:.2f} V at fixed vbp: {point[0] / 1e9:.5f} GHz, swing {point[1]:.4f} V", flush=True)
+        ring.append(point)
+
+    middle = ring[1][2]
+    body = DC.format(vdd=SUPPLIES[1], vsg=vsg, middle=middle, vctrl=vctrl, low=SUPPLIES[0], high=SUPPLIES[-1],
+                     step=(SUPPLIES[-1] - SUPPLIES[0]) / 2, saved=f"{LOAD} {DIODE}")
+    currents = spice.simulate("currents", body, [LOAD, DIODE])
+    sweep = next(iter(currents))
+    if not numpy.allclose(currents[sweep], SUPPLIES, atol=1e-6):
+        raise RuntimeError(f"the supply sweep ran over {currents[sweep]}, not {SUPPLIES}")
+    load = [abs(float(value)) for value in currents[LOAD]]
+    diode = [abs(float(value)) for value in currents[DIODE]]
+
+    figures = terms(ring, load, diode)
+    print(f"trim_vctrl_v = {vctrl:.4f}")
+    print(f"vbp_vsg_v = {vsg:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

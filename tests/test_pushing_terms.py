@@ -1,0 +1,63 @@
+"""Tests of the pushing terms measurement."""
+
+import numpy
+import pytest
+
+from bukit import pushing_terms
+
+
+def test_slope_of_a_known_rise():
+    print("1.00 to 1.02 over 1.75 to 1.85 V is 2 %/100mV")
+    assert pushing_terms.slope_pct(1.00, 1.01, 1.02) == pytest.approx(1.980, abs=1e-3)
+
+
+def test_slope_keeps_its_sign():
+    print("a falling value gives a negative slope")
+    assert pushing_terms.slope_pct(1.02, 1.01, 1.00) == pytest.approx(-1.980, abs=1e-3)
+
+
+def test_slope_scales_with_the_step():
+    print("the same change over a 50 mV step is twice as steep")
+    assert pushing_terms.slope_pct(1.00, 1.01, 1.02, step=0.05) == pytest.approx(3.960, abs=1e-3)
+
+
+def test_slope_refuses_a_zero_middle():
+    with pytest.raises(ValueError):
+        pushing_terms.slope_pct(0.0, 0.0, 0.0)
+
+
+def test_terms_split_the_ring_slope():
+    print("a wider swing slows the ring, and the drive term is what remains")
+    ring = [(0.99e9, 0.95, 1.3), (1.00e9, 1.00, 1.3), (1.01e9, 1.05, 1.3)]
+    load = [98e-6, 100e-6, 102e-6]
+    diode = [99.5e-6, 100e-6, 100.5e-6]
+    figures = pushing_terms.terms(ring, load, diode)
+    assert figures["ring_pct"] == pytest.approx(2.0)
+    assert figures["load_pct"] == pytest.approx(4.0)
+    assert figures["swing_pct"] == pytest.approx(-10.0)
+    assert figures["drive_pct"] == pytest.approx(8.0)
+    assert figures["vtoi_pct"] == pytest.approx(1.0)
+
+
+def ring_waves(frequency, low, high, stop=25e-9):
+    time = numpy.linspace(0, stop, 25001)
+    middle, amplitude = (low + high) / 2, (high - low) / 2
+    positive = middle + amplitude * numpy.sin(2 * numpy.pi * frequency * time)
+    negative = middle - amplitude * numpy.sin(2 * numpy.pi * frequency * time)
+    return {"time": time, "v(ringp)": positive, "v(ringn)": negative}
+
+
+def test_ring_point_of_a_known_ring():
+    print("a 1 GHz ring from 0.1 to 1.5 V")
+    frequency, swing, middle = pushing_terms.ring_point(ring_waves(1e9, 0.1, 1.5))
+    assert frequency == pytest.approx(1e9, rel=1e-3)
+    assert swing == pytest.approx(1.4, abs=2e-3)
+    assert middle == pytest.approx(0.8, abs=2e-3)
+
+
+def test_ring_point_refuses_a_stopped_ring():
+    waves = ring_waves(1e9, 0.1, 1.5)
+    waves["v(ringp)"] = numpy.full_like(waves["time"], 1.2)
+    waves["v(ringn)"] = numpy.full_like(waves["time"], 0.1)
+    with pytest.raises(RuntimeError):
+        pushing_terms.ring_point(waves)
