@@ -39,3 +39,32 @@ Keeper fighting the precharge
 
 Keepers in the first stage
    With keepers in the first divider stage the divider divided by three at ff_cold near 2.6 GHz. The first stage's half periods are at most 25 ns, which its dynamic nodes hold at every corner, so it has no keepers (``tspc_div2_fast``). Covered by the ``count`` row at vctrl 1.3 V at ff_cold.
+
+Supply pushing at ff_cold
+   With loads of 40/0.25 um the pushing row missed at ff_cold, at 1.60 %/100mV against at most 1.5 (full sign-off run before the change). The fixed-vbp bench split the cause. The vbp diode current rose 1.2 to 1.7 %/100mV with vdd at the 1.0 GHz vctrl, against 0.3 budgeted, because the NMOS mirror's drain follows vdd and the PMOS cascodes have little gain at L = 0.25 um. The ring at fixed vbp added +0.24 %/100mV at ff_cold and -0.80 at ss_hot. Four attempts were run with the pushing bench at ff_cold and ss_hot before the fix:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - ff_cold
+        - ss_hot
+        - Outcome
+      * - input pair 10 um instead of 12 um
+        - 1.78
+        - 0.13
+        - worse at ff_cold
+      * - input pair 14 um, then 16 um
+        - 1.54, 1.79
+        - 0.19, 0.22
+        - no width closes ff_cold, since the ring term at ff has its minimum near 12 to 14 um
+      * - NMOS mirror at L = 2 um
+        - 2.07
+        - 0.06
+        - the sky130 NMOS loses only about 10 % of its output conductance from L = 1 to 2 um, and four times the gate area slows the bias start, which the 10 to 25 ns window then sees
+      * - PMOS cascodes at 280/0.5 um
+        - 1.21
+        - 2.28
+        - the bias current's rise fell to about 1.1 %/100mV, but at ss_hot the frequency overshoots by 10 % after enable and settles only after about 20 ns, which was not traced further
+
+   The fix works on the load term instead. The loads and the vbp diode went from L = 0.25 to 0.35 um at the same W/L (56/0.35 and 28/0.35 um), which lowers the loads' output conductance. The pushing bench then gave 1.01 %/100mV at ff_cold and 0.20 at ss_hot, and f(1.3 V) at ss_cold fell from 1.64 to 1.45 GHz. L = 0.5 um gave 0.88 at ff_cold but only 1.23 GHz at ss_cold, which leaves no room for the drawn core's wiring, so 0.35 um was kept.

@@ -2,15 +2,16 @@
 
 * The P/N ratio sets the supply pushing. A higher supply raises the swing, which
 * slows the cell, and raises the input pair's drive and the loads' VSD, which
-* speed it. Loads of 40/0.25 against an input pair of 12 and a cross pair of 6
-* put the ring's own slope at fixed vbp slightly negative near 1.8 V
-* (-0.3 %/100 mV at tt), so it offsets part of the bias current's rise with vdd.
-* A wider input pair moves the slope positive and costs speed, a narrower one
-* moves it negative.
+* speed it. Loads of 56/0.35 against an input pair of 12 and a cross pair of 6
+* make the swing term (-5.6 %/100 mV at fixed vbp) outweigh the drive (+3.5) and
+* load (+1.3) terms, so the ring alone runs at -0.3 to -1.2 %/100 mV over the
+* corners and cancels most of the bias current's rise with vdd (+1.3 to +1.7).
+* The input pair was swept from 10 to 16 um: at ff_cold the total has its
+* minimum near 12 to 14 um, so the load length and not the width closes it.
 .subckt delay_cell vdd vss vbp rst inp inn outp outn
 
 * current-source loads
-XMPP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 0.4 mA at 1 GHz, longest L that keeps f(1.3 V) margin at ss_cold
+XMPP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 0.35 um cuts the load term from 2.1 to 1.3 %/100 mV and keeps f(1.3 V) at 1.45 GHz at ss_cold
 XMPN outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ same as XMPP
 
 * input pair

@@ -26,8 +26,8 @@ XMBC vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 p
 XMBS vcas vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 uA
 
 * NMOS mirror
-XMND ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ long, small gate area for a fast start
-XMNM vbp ngate vss vss sky130_fd_pr__nfet_01v8 w=49 l=1 nf=10 ad=14.21 as=14.21 pd=98.58 ps=98.58 $ 3.5 times XMND, drain follows vdd
+XMND ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same L as XMNM, for matching
+XMNM vbp ngate vss vss sky130_fd_pr__nfet_01v8 w=70 l=1 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ 3.5 times XMND; long, its drain follows vdd; wide for 100 mV above VDSAT at ss_cold
 
 * vbp diode
 XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.35 nf=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ L and current density of the ring loads, which mirror it two to one

@@ -1,0 +1,93 @@
+# bukit-clock
+
+bukit-clock is a SKY130 hard macro that generates the clock of a serial display-link transmit PLL. It is a three-stage differential ring VCO that vctrl tunes over 0.7 to 1.1 GHz at every corner, running from the chip's shared and noisy 1.8 V digital supply (1.7 to 1.9 V, 0 to 85 C). A production test path lets a tester with only a 10 MHz reference read the frequency, and so the gain, through one scan pin.
+
+The circuits are hand-written ngspice netlists on the SKY130 devices nfet_01v8, pfet_01v8 and res_high_po. The test logic is synthesisable SystemVerilog. This is the first cut of the whole circuit. Every block is transistors at schematic level with estimated wire loads, and the core is not drawn yet.
+
+## Block diagram
+
+```
+             en                                         ref_clk  rst_n  test_en
+             |                                              |      |      |
+ vctrl --> [vtoi] --vbp--> [delay_cell x3, ring] --p/n--> [cmos_conv] --clk--------> clk
+           \______________ vco_core ______________/            |
+                                                          [tspc_div8] --clk_div8--> [freq_counter] --> scan_out
+```
+
+| Block | File | Function |
+|---|---|---|
+| vtoi | spice/vtoi.spice | source-degenerated NMOS on res_high_po, cascoded PMOS mirror, NMOS mirror, vbp diode, standby keeper |
+| delay_cell | spice/delay_cell.spice | Lee-Kim cell: NMOS input pair, NMOS cross-coupled pair, PMOS current-source loads on vbp, reset device |
+| vco_core | spice/vco_core.spice | vtoi, reset driver and the ring (`vco_ring`): three identical cells with equal loads on every output |
+| cmos_conv | spice/cmos_conv.spice | two complementary self-biased amplifiers with swapped inputs, two cross-coupled pairs, clk driver, enable |
+| tspc_div8 | spice/tspc_div8.spice | three self-starting TSPC divide-by-2 stages |
+| bukit_clock | spice/bukit_clock.spice | top level with the estimated wire load of clk_div8 |
+| freq_counter | rtl/freq_counter.sv | gate of four ref_clk periods, 8-bit counter on clk_div8, scan frame |
+
+## Pins
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V | shared digital supply |
+| en | input | CMOS | high runs the oscillator; low stops it with clk low and only the bias keeper drawing current |
+| vctrl | input | 0.5 to 1.3 V | control voltage from the loop filter, a gate with no DC current |
+| clk | output | CMOS | clock at f, for up to 50 fF beside the divider |
+| test_en | input | CMOS | a rising edge starts one measurement, also while one is running |
+| ref_clk | input | CMOS, 10 MHz | tester reference, times the gate and shifts the frame |
+| rst_n | input | CMOS | active-low reset of the test logic, to idle with scan_out low |
+| scan_out | output | CMOS | the measurement frame, one bit per ref_clk period |
+
+## Operation
+
+With en high, vtoi turns vctrl into a bias current, and the ring's loads mirror 42 times that current from vbp. The frequency rises with vctrl. Below a vctrl that depends on the corner (about 0.55 V at ff_hot, higher elsewhere) the bias current is subthreshold and the ring stops, which the tuning range allows. While en is low the stage-one reset device holds the ring in a defined asymmetric state, a 5 uA keeper holds vbp near threshold, and clk is held low. The ring also starts when en is already high and vctrl ramps up from 0 V, as it does at PLL power-up.
+
+To measure the frequency, raise test_en. On the next synchronised ref_clk edge the gate opens for exactly four ref_clk periods (400 ns), and freq_counter counts clk_div8 edges under the gate. About 800 ns after test_en rises, scan_out starts the frame below, one bit per ref_clk period.
+
+| Bit | Content |
+|---|---|
+| 1 | start bit, 1 |
+| 2 to 9 | count, MSB first, saturating at 255 |
+| 10 | valid, 0 when clk_div8 was too slow or stopped and a bounded wait ran out |
+| 11 | stop bit, 0 |
+
+The count is floor(f x 50 ns) or one more, so one count is 20 MHz. Two measurements at two vctrl values give the gain.
+
+RESULTS
+
+## Getting started
+
+You need ngspice 45, Verilator 5, Icarus Verilog 13, GNU make, Python 3.11 with NumPy, the SKY130 PDK under `$PDK_ROOT` (sky130A), and the `signoff` command. The project needs `signoff` as a tool: it runs the benches at every corner and judges each figure against the locked limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. This first cut ends in SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
+
+Two commands set up and check a fresh checkout:
+
+```
+make main    # builds the co-simulation model and runs the whole circuit at typical (count bench, tt)
+make test    # measurement tests in Python and the logic tests in Icarus
+```
+
+`make main` prints the scanned count, the frequency taken from the waveform and the count error, and judges the row main_typ. The full sign-off is `signoff run signoff/bukit_clock.toml`, which takes about 20 minutes on 8 cores. CI runs `bash .ci/run`, which installs what it needs, builds everything, runs the full sign-off, prints `signoff/pending` and runs `make test`.
+
+CPUTIME
+
+## Open items
+
+`signoff/pending` lists every row of the specification that is not met yet and every part that is not built, with its reason. In short:
+
+- The supply pushing row is listed until the whole run confirms it (see the results above).
+- The real-number model, the logic bench around it, the OpenROAD flow of the test logic, the core layout with DRC, LVS and extraction, the noise bench and the datasheet are not built.
+- The four planted faults (vtoi_resistor, reset_polarity, core_via, short_gate) come with the parts that they test and are not built.
+- Every E row runs on the schematic with estimated wire loads until the core is drawn.
+
+The design review of the plan and its cases are in doc/design_review.rst. Each design failure met so far is in doc/design_notes.rst with its cause and fix.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| spice/ | the macro's netlists, one block a file |
+| rtl/ | freq_counter and its co-simulation wrapper |
+| benches/ | ngspice decks of the plain benches |
+| bukit/ | measurement code of the benches (trim search, duty, frame decode, pushing) |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement code, logic tests, and their written inputs in tests/cases/ |
+| doc/ | design review and design notes |
