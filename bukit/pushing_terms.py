@@ -9,11 +9,13 @@ from . import spice, trim, wave
 SUPPLIES = (1.75, 1.80, 1.85)
 STEP = 0.10
 
+# The loads start off, as in standby, because with vbp held from time zero the
+# operating point of the ring can fail to converge and fall back to slow stepping.
 RING = """
 Vsupply vdd_source 0 {vdd}
 Rsupply vdd_source vdd 0.5
 Vground vss 0 0
-Vbias vdd vbp {vsg:.6f}
+Vbias vdd vbp PWL(0 0 0.2n 0 0.3n {vsg:.6f})
 Venable en_source 0 PWL(0 0 0.2n 0 0.3n {vdd})
 Renable en_source en 100
 Vreset reset_source 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0)

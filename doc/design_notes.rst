@@ -68,3 +68,7 @@ Supply pushing at ff_cold
         - the bias current's rise fell to about 1.1 %/100mV, but at ss_hot the frequency overshoots by 10 % after enable and settles only after about 20 ns, which was not traced further
 
    The fix works on the load term instead. The loads and the vbp diode went from L = 0.25 to 0.35 um at the same W/L (56/0.35 and 28/0.35 um), which lowers the loads' output conductance. The pushing bench then gave 1.01 %/100mV at ff_cold and 0.20 at ss_hot, and f(1.3 V) at ss_cold fell from 1.64 to 1.45 GHz. L = 0.5 um gave 0.88 at ff_cold but only 1.23 GHz at ss_cold, which leaves no room for the drawn core's wiring, so 0.35 um was kept.
+
+NMOS mirror headroom after the longer loads
+   With the vbp diode at 28/0.35 um its VSG at ss_cold and vctrl 1.3 V rose, vbp fell, and the NMOS mirror under it kept only 83 mV above VDSAT against the 100 mV of the headroom rule (full sign-off run after the load change). The mirror went from 14 and 49 um to 20 and 70 um at L = 1 um, which lowers its VDSAT. The headroom bench then gave 111 mV at ss_cold. The larger gates slow the bias start by about 0.5 ns, which the start-up row absorbs.
+
