@@ -6,7 +6,49 @@ These notes record how the first-cut sizes of bukit-clock were reached. The firs
 Stretch rows at tt
 ------------------
 
-FIGURES_AT_TT
+The figures are from the full sign-off run of 2026-12-25 on commit da2ad18, at tt unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - Worst corner
+     - Sizing it led to
+   * - headroom_degenerated
+     - 357 mV
+     - 183 mV at ss_cold
+     - PMOS diode of vtoi at 100/0.15 um, so that its VSG stays at most 0.93 V
+   * - headroom_mirror
+     - 202 mV
+     - 111 mV at ss_cold
+     - NMOS mirror at 20 and 70 um, L = 1 um (see the notes below)
+   * - headroom_load
+     - 490 mV
+     - 420 mV at ss_hot
+     - none needed
+   * - pushing_vtoi (bias current)
+     - +1.48 %/100mV
+     - +1.79 at ff_cold
+     - missed against 0.3, so the ring is sized to offset it
+   * - pushing_ring (ring at fixed vbp)
+     - -0.79 %/100mV
+     - -1.18 at ss_hot
+     - loads at 56/0.35 um against an input pair of 12 um
+   * - pushing_load, pushing_swing, pushing_drive
+     - +1.31, -5.64, +3.54 %/100mV
+     - within 0.3 of these at every corner
+     - the single-ended swing is 1.77 V at 1.8 V and follows vdd almost one to one, so the swing term is fixed and the load and drive terms are sized against it
+   * - ring_to_vtoi
+     - 35.1
+     - 32.4 at ss_cold
+     - designed ratio 42: the vbp diode carries 3.5 times the vtoi current and each of the six loads twice the diode's
+   * - ring_duty
+     - 50.00 %
+     - 50.00 % at every corner
+     - the converter's two amplifiers load outp and outn alike, and stages one and two carry dummy input pairs
+
+The pushing row itself is 0.39 %/100mV at tt and 1.05 at ff_cold. The bias term is the largest single term that misses its budget line. The ring offsets it, because its swing term outweighs its drive and load terms at every corner.
 
 Design failures
 ---------------

@@ -3,7 +3,7 @@ Design review
 
 The plan of bukit-clock was reviewed before any circuit was designed, by reading the specification and the plan and working concrete cases through them. A second reading of the plan added cases S1 and S2. Each finding below gives its failing case, its severity, the fix that the design now carries, and the test or run that covers it.
 
-A finding is closed only where the run that covers it was made and passed. Open findings are listed in ``signoff/pending`` or are waiting for a block that is not built yet. The runs named here are those of the full sign-off run recorded in the README.
+A finding is closed only where the run that covers it was made and passed. Open findings are listed in ``signoff/pending`` or are waiting for a block that is not built yet. The runs named here are those of the full sign-off run of 2026-12-25 on commit da2ad18, recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ A finding is closed only where the run that covers it was made and passed. Open 
      - likely miss of f_high and supply_current
      - The degenerated NMOS feeds a wide PMOS diode, whose current an NMOS mirror pulls from a separate vbp diode sized like the loads.
      - headroom bench (own rows ``headroom_*``), tuning at ss_cold, supply_current at tt
-     - see README
+     - closed on the schematic. Headroom 183, 111 and 420 mV worst, f_high 1.47 GHz at ss_cold, 4.09 mA at tt
    * - R3
      - A cross-coupled pair as wide as the input pair still lets every stage flip, so a latch fault cannot fail no_latch.
      - blocks the planted fault
@@ -36,15 +36,15 @@ A finding is closed only where the run that covers it was made and passed. Open 
    * - R4
      - The loads' output conductance was missing from the pushing budget, and a cancellation tuned at tt can leave more than 1.5 %/100 mV elsewhere.
      - likely miss of pushing
-     - Loads at L = 0.25 um, a cascoded PMOS mirror in vtoi, and a P/N ratio chosen on the ring at fixed vbp.
-     - pushing bench at every corner. The fixed-vbp bench that prints the three terms apart is not built.
-     - open, ``pushing_terms`` in ``signoff/pending``
+     - Loads at L = 0.35 um, a cascoded PMOS mirror in vtoi, and a P/N ratio chosen with the fixed-vbp bench, which prints the bias, load, swing and drive terms apart at every corner.
+     - pushing row and the own rows ``pushing_vtoi``, ``pushing_ring``, ``pushing_load``, ``pushing_swing`` and ``pushing_drive``
+     - pushing closed on the schematic at 1.05 %/100mV worst (ff_cold). The bias line (1.24 to 1.79) and the ring line (down to -1.18 at ss_hot) miss their budget lines and offset each other, listed in ``signoff/pending``
    * - R5
      - The ring's outputs cross near 0.3 V, where an NMOS-input amplifier decides late on one edge and gives 37.5/62.5 % duty.
      - likely miss of duty
      - The converter is complementary, with NMOS and PMOS input pairs, and the duty bench prints the crossing level.
      - duty bench at every corner (``duty.crossing_v``)
-     - see README
+     - closed on the schematic. Crossing at 0.24 to 0.35 V, duty 48.1 to 50.4 %
    * - R6
      - With clk_div8 slow or stopped the test logic waits for ever and scan_out stays low until rst_n.
      - likely miss of the test mode
@@ -56,13 +56,13 @@ A finding is closed only where the run that covers it was made and passed. Open 
      - likely miss of startup at ss
      - A 5 uA keeper holds the bias chain near threshold while en is low.
      - startup bench, own stretch row ``vbp_settle``
-     - see README
+     - open. Start-up holds at 5.0 ns worst, but vbp settles in 4.6 to 6.6 ns against its 3 ns budget line (``vbp_settle`` in ``signoff/pending``)
    * - R8
      - At ff_hot and vctrl 1.3 V the ring runs past 2.0 GHz, and the divider was never run there.
      - risk
      - The count row runs at vctrl 0.9 and 1.3 V at every corner.
      - count bench at ff_cold and ff_hot, vctrl 1.3 V
-     - see README
+     - closed on the schematic. Count error at most 1 with the ring at 2.16 GHz at ff_cold
    * - R9
      - The benches' CPU time left no margin on the 30-minute aim.
      - likely miss of the aim
@@ -72,9 +72,9 @@ A finding is closed only where the run that covers it was made and passed. Open 
    * - R10
      - Loads at L = 0.15 um are no current sources, so the ring current drifts far from k times the vtoi current and pushing grows.
      - likely miss of pushing
-     - Loads and the vbp diode at L = 0.25 um, the longest that keeps f(1.3 V) above 1.21 GHz at ss_cold, with a designed ring-to-vtoi ratio k = 42.
+     - Loads and the vbp diode at L = 0.35 um, which keeps f(1.3 V) at 1.47 GHz at ss_cold, with a designed ring-to-vtoi ratio k = 42. L = 0.5 um left only 1.23 GHz there.
      - own stretch row ``ring_to_vtoi`` at every corner
-     - see README
+     - open. 35.1 at tt and 38 to 39 at ff, but 32.4 at ss_cold and 33.5 at ss_hot against at least 33.6 (``ring_to_vtoi`` in ``signoff/pending``)
    * - R11
      - f(1.3 V) at ff_cold can reach 2.3 to 2.8 times that at ss_cold, so clk_div8 can run faster than the logic is timed for.
      - risk to the test path
@@ -86,19 +86,19 @@ A finding is closed only where the run that covers it was made and passed. Open 
      - likely miss of duty
      - Two identical amplifiers with swapped inputs drive two cross-coupled pairs, so both edges pass through the same devices.
      - duty and duty_mismatch rows
-     - see README
+     - closed on the schematic. Duty 48.1 to 50.4 % over the corners and 47.6 to 49.7 % over 12 samples
    * - R13
      - The live converter loads outp and outn unequally, which skews the ring's crossings.
      - duty budget
      - Each ring output sees one output branch and one bias branch of the converter, and stages one and two carry dummy input pairs.
      - own stretch row ``ring_duty`` at every corner
-     - see README
+     - closed on the schematic. Ring duty 50.00 % at every corner
    * - S1
      - With en high and vctrl at 0 V, as at PLL power-up, the reset releases and the ring may settle into in-phase oscillation as vctrl ramps up, which the latch flag does not see.
      - likely miss of startup
      - The cross-coupled pair is half the input pair and damps the in-phase mode. A bench holds vctrl at 0 V for 10 ns, ramps it to 0.9 V, and fails unless the ring ends antiphase at full swing with clk toggling.
      - own rows ``ramp_start`` at every corner and ``ramp_start_mismatch`` over four samples
-     - see README
+     - closed on the schematic. Every corner and four samples pass
    * - S2
      - A restart while the gate is high, built as a reload of the gate timer, makes a six-period gate with no clear, so about 75 is scanned with valid set where 50 is correct.
      - wrong count marked valid

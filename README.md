@@ -39,7 +39,7 @@ The circuits are hand-written ngspice netlists on the SKY130 devices nfet_01v8, 
 
 ## Operation
 
-With en high, vtoi turns vctrl into a bias current, and the ring's loads mirror 42 times that current from vbp. The frequency rises with vctrl. Below a vctrl that depends on the corner (about 0.55 V at ff_hot, higher elsewhere) the bias current is subthreshold and the ring stops, which the tuning range allows. While en is low the stage-one reset device holds the ring in a defined asymmetric state, a 5 uA keeper holds vbp near threshold, and clk is held low. The ring also starts when en is already high and vctrl ramps up from 0 V, as it does at PLL power-up.
+With en high, vtoi turns vctrl into a bias current, and the ring's loads mirror 42 times that current from vbp. The frequency rises with vctrl. Below a vctrl that depends on the corner, and lies above 0.5 V at every corner, the bias current is subthreshold and the ring stops, which the tuning range allows. While en is low the stage-one reset device holds the ring in a defined asymmetric state, a 5 uA keeper holds vbp near threshold, and clk is held low. The ring also starts when en is already high and vctrl ramps up from 0 V, as it does at PLL power-up.
 
 To measure the frequency, raise test_en. On the next synchronised ref_clk edge the gate opens for exactly four ref_clk periods (400 ns), and freq_counter counts clk_div8 edges under the gate. About 800 ns after test_en rises, scan_out starts the frame below, one bit per ref_clk period.
 
@@ -52,7 +52,43 @@ To measure the frequency, raise test_en. On the next synchronised ref_clk edge t
 
 The count is floor(f x 50 ns) or one more, so one count is 20 MHz. Two measurements at two vctrl values give the gain.
 
-RESULTS
+## Results
+
+The figures below are from the full sign-off run `signoff run signoff/bukit_clock.toml` of 2026-12-25 on commit da2ad18, which ended in SIGNOFF OPEN. Every transistor figure is from the schematic with estimated wire loads, so the rows marked E are held to the schematic until the core is drawn. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 85 C), with 12 fixed-seed mismatch samples at tt.
+
+| Row | View | Limit | Typical | Worst over the corners | State |
+|---|---|---|---|---|---|
+| f_low, frequency at vctrl 0.5 V | E, schematic | at most 0.7 GHz | 0 GHz | 0 GHz, the ring stops at every corner | met |
+| f_high, frequency at vctrl 1.3 V | E, schematic | at least 1.1 GHz | 1.744 GHz | 1.465 GHz at ss_cold | met |
+| pushing, 1.7 to 1.9 V at the 1.0 GHz vctrl | E, schematic | at most 1.5 %/100mV | 0.385 | 1.049 at ff_cold | met |
+| startup, enable to full differential swing | E, schematic | at most 10 ns | 3.81 ns | 5.04 ns at ss_hot | met |
+| no_latch, vctrl 0.9 and 1.3 V | E, schematic | 0 | 0 | 0 | met |
+| conv_startup, enable to full-swing clk | E, schematic | at most 10 ns | 3.59 ns | 5.02 ns at ss_hot | met |
+| duty at 1.0 GHz | E, schematic | 45 to 55 % | 48.86 % | 48.15 % at ff_hot | met |
+| duty_mismatch, 12 samples | E, schematic | 45 to 55 % | | 47.61 to 49.68 % | met |
+| count, vctrl 0.9 and 1.3 V | T, schematic | at most 1 count | 0 and 1 | 1 | met |
+| main_typ, whole circuit at tt, vctrl 0.9 V | T, schematic | at most 1 count | 0 (44 counts at 0.884 GHz) | | met |
+| supply_current at 1.0 GHz | T, schematic | at most 8 mA | 4.09 mA | | met |
+| logic_reset, unknown outputs after reset | RTL, Icarus | 0 | 0 | | met |
+| model_agreement | M against E | at most 3 % | | | open, not built |
+| logic_bench | RTL and model | 0 failures | | | open, not built |
+| flow_slack_slow, flow_slack_fast, flow_violations | layout | at least 0 ns, 0 | | | open, not built |
+
+The project's own rows in the same run:
+
+| Row | Limit | Typical | Worst over the corners | State |
+|---|---|---|---|---|
+| ramp_start, vctrl ramped from 0 V with en high | 0 | 0 | 0, and 0 in 4 samples | met |
+| ring_duty, ring with the live converter | 49.5 to 50.5 % | 50.00 % | 50.00 % | met (stretch) |
+| crossing_level, where the ring outputs cross | none | 0.283 V | 0.240 to 0.351 V | measured |
+| headroom_degenerated, mirror and load, vctrl 1.3 V | at least 100 mV | 357, 202, 490 mV | 183, 111 (ss_cold), 420 mV (ss_hot) | met (stretch) |
+| ring_to_vtoi at the 1.0 GHz trim | 33.6 to 50.4 | 35.1 | 32.4 at ss_cold | missed (stretch) |
+| vbp_settle, vbp to 90 % after enable | at most 3 ns | 5.43 ns | 6.62 ns at ss_hot | missed (stretch) |
+| pushing_vtoi, bias current against vdd | within 0.3 %/100mV | 1.48 | 1.79 at ff_cold | missed (stretch) |
+| pushing_ring, ring at fixed vbp | within 0.9 %/100mV | -0.79 | -1.18 at ss_hot | missed (stretch) |
+| pushing_load, pushing_swing, pushing_drive | none | 1.31, -5.64, 3.54 | | measured |
+
+The scanned count is floor(f x 50 ns) or one more, with f taken from the clk waveform over the gate. At tt the count bench read 44 at 0.884 GHz (vctrl 0.9 V) and 88 at 1.743 GHz (vctrl 1.3 V). At vctrl 1.3 V and ff_cold the ring runs at 2.16 GHz and clk_div8 at 270 MHz, and the count is still within one.
 
 ## Getting started
 
@@ -67,13 +103,30 @@ make test    # measurement tests in Python and the logic tests in Icarus
 
 `make main` prints the scanned count, the frequency taken from the waveform and the count error, and judges the row main_typ. The full sign-off is `signoff run signoff/bukit_clock.toml`, which takes about 20 minutes on 8 cores. CI runs `bash .ci/run`, which installs what it needs, builds everything, runs the full sign-off, prints `signoff/pending` and runs `make test`.
 
-CPUTIME
+## CPU time
+
+Each bench's CPU time at tt is the sum of the analysis times that ngspice prints (`rusage time`) in the logs of its runs, from the same full run. The full run used 7470 s of analysis time over all corners and samples, and took 23 minutes on 8 cores.
+
+| Bench | Runs at tt | CPU minutes at tt |
+|---|---|---|
+| tuning | vctrl 0.5 and 1.3 V | 0.2 |
+| startup | vctrl 0.9 and 1.3 V | 0.5 |
+| ramp | one, and 4 mismatch samples | 0.4, and 1.5 for the samples |
+| headroom | one | 0.2 |
+| pushing | trim and five supplies | 1.6 |
+| pushing_terms | trim, three supplies at fixed vbp, DC | 1.0 (from `signoff sim ... pushing_terms --corner tt`, after its start-up fix) |
+| duty | trim, and 12 mismatch samples | 0.6, and 6.9 for the samples |
+| current | trim | 0.6 |
+| count | vctrl 0.9 and 1.3 V, 2.4 us each | 8.1 and 8.5 |
+| reset | Icarus, no corner | under 0.1 |
+
+The count bench dominates. It runs the ring at 4 ps steps for the 1 us before en drops, and then the frame for 1.4 us.
 
 ## Open items
 
 `signoff/pending` lists every row of the specification that is not met yet and every part that is not built, with its reason. In short:
 
-- The supply pushing row is listed until the whole run confirms it (see the results above).
+- The stretch rows ring_to_vtoi, vbp_settle, pushing_vtoi and pushing_ring miss, as the results above show.
 - The real-number model, the logic bench around it, the OpenROAD flow of the test logic, the core layout with DRC, LVS and extraction, the noise bench and the datasheet are not built.
 - The four planted faults (vtoi_resistor, reset_polarity, core_via, short_gate) come with the parts that they test and are not built.
 - Every E row runs on the schematic with estimated wire loads until the core is drawn.
