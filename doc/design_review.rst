@@ -49,8 +49,8 @@ A finding is closed only where the run that covers it was made and passed. Open 
      - With clk_div8 slow or stopped the test logic waits for ever and scan_out stays low until rst_n.
      - likely miss of the test mode
      - Bounded waits for each returned edge, a valid bit, a counter cleared on the synchronised rising gate, and restart on any rising test_en.
-     - ``make test-logic`` on the RTL. The bench around the model is not built.
-     - open, ``logic_bench`` in ``signoff/pending``
+     - own row ``logic_rtl`` (the RTL bench in Icarus from an ideal clk_div8). The bench around the model is not built.
+     - open, ``logic_bench`` in ``signoff/pending``. The RTL bench passes all 104 measurements
    * - R7
      - vbp parked at vdd while disabled must fall about 0.78 V at enable, which takes 3 to 10 ns at ss.
      - likely miss of startup at ss
@@ -103,5 +103,5 @@ A finding is closed only where the run that covers it was made and passed. Open 
      - A restart while the gate is high, built as a reload of the gate timer, makes a six-period gate with no clear, so about 75 is scanned with valid set where 50 is correct.
      - wrong count marked valid
      - A restart drives the gate low and waits, within the same bound, for the returned gate to fall before it raises the gate again.
-     - ``make test-logic`` restarts in every state of the sequence
-     - closed on the RTL. The bench around the model is not built.
+     - own row ``logic_rtl``, with restarts in every state of the sequence
+     - closed on the RTL, 0 failures in 104 measurements. The bench around the model is not built.

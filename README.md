@@ -79,6 +79,7 @@ The project's own rows in the same run:
 | Row | Limit | Typical | Worst over the corners | State |
 |---|---|---|---|---|
 | ramp_start, vctrl ramped from 0 V with en high | 0 | 0 | 0, and 0 in 4 samples | met |
+| logic_rtl, freq_counter bench from an ideal clk_div8 | 0 failures | 0 in 104 measurements, from `signoff sim signoff/bukit_clock.toml logic_rtl` on commit c93793b with the row added | | met |
 | ring_duty, ring with the live converter | 49.5 to 50.5 % | 50.00 % | 50.00 % | met (stretch) |
 | crossing_level, where the ring outputs cross | none | 0.283 V | 0.240 to 0.351 V | measured |
 | headroom_degenerated, mirror and load, vctrl 1.3 V | at least 100 mV | 357, 202, 490 mV | 183, 111 (ss_cold), 420 mV (ss_hot) | met (stretch) |
@@ -118,7 +119,7 @@ Each bench's CPU time at tt is the sum of the analysis times that ngspice prints
 | duty | trim, and 12 mismatch samples | 0.6, and 6.9 for the samples |
 | current | trim | 0.6 |
 | count | vctrl 0.9 and 1.3 V, 2.4 us each | 8.1 and 8.5 |
-| reset | Icarus, no corner | under 0.1 |
+| reset, logic_rtl | Icarus, no corner | under 0.1 each |
 
 The count bench dominates. It runs the ring at 4 ps steps for the 1 us before en drops, and then the frame for 1.4 us.
 
