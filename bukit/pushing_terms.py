@@ -4,11 +4,12 @@ import sys
 
 import numpy
 
-from . import spice, trim, wave
+from . import pushing, spice, trim, wave
 
 SUPPLIES = (1.75, 1.80, 1.85)
 STEP = 0.10
 
+# vbp is held by a source, not by vtoi, because the ring is measured at fixed vbp.
 # The loads start off, as in standby, because with vbp held from time zero the
 # operating point of the ring can fail to converge and fall back to slow stepping.
 RING = """
@@ -84,7 +85,8 @@ def terms(ring, load, diode):
 def main():
     corner = spice.corner()
     print(f"pushing terms at {corner['name']}", flush=True)
-    vctrl, _, waves = trim.search(corner["vdd"])
+    # trim at 1.8 V, the same vctrl as the pushing row
+    vctrl, _, waves = trim.search(pushing.NOMINAL)
     late = waves["time"] >= trim.SETTLE
     vsg = float(numpy.mean(waves["v(vdd)"][late] - waves["v(xdut.xcore.vbp)"][late]))
     print(f"vbp held {vsg:.4f} V below the supply", flush=True)

@@ -6,7 +6,7 @@ These notes record how the first-cut sizes of bukit-clock were reached. The firs
 Stretch rows at tt
 ------------------
 
-The figures are from the full sign-off run of 2026-12-25 on commit da2ad18, at tt unless a corner is named.
+The figures are from the full sign-off run of 2026-12-25 on commit da2ad18, at tt unless a corner is named. The pushing terms were run again with ``signoff sim ... pushing_terms`` at each corner after the bench moved its trim to 1.8 V, and are given from those runs.
 
 .. list-table::
    :header-rows: 1
@@ -29,11 +29,11 @@ The figures are from the full sign-off run of 2026-12-25 on commit da2ad18, at t
      - none needed
    * - pushing_vtoi (bias current)
      - +1.48 %/100mV
-     - +1.79 at ff_cold
+     - +1.78 at ff_cold
      - missed against 0.3, so the ring is sized to offset it
    * - pushing_ring (ring at fixed vbp)
      - -0.79 %/100mV
-     - -1.18 at ss_hot
+     - -1.20 at ss_hot
      - loads at 56/0.35 um against an input pair of 12 um
    * - pushing_load, pushing_swing, pushing_drive
      - +1.31, -5.64, +3.54 %/100mV
@@ -83,7 +83,7 @@ Keepers in the first stage
    With keepers in the first divider stage the divider divided by three at ff_cold near 2.6 GHz. The first stage's half periods are at most 25 ns, which its dynamic nodes hold at every corner, so it has no keepers (``tspc_div2_fast``). Covered by the ``count`` row at vctrl 1.3 V at ff_cold.
 
 Supply pushing at ff_cold
-   With loads of 40/0.25 um the pushing row missed at ff_cold, at 1.60 %/100mV against at most 1.5 (full sign-off run before the change). The fixed-vbp bench split the cause. The vbp diode current rose 1.2 to 1.7 %/100mV with vdd at the 1.0 GHz vctrl, against 0.3 budgeted, because the NMOS mirror's drain follows vdd and the PMOS cascodes have little gain at L = 0.25 um. The ring at fixed vbp added +0.24 %/100mV at ff_cold and -0.80 at ss_hot. Four attempts were run with the pushing bench at ff_cold and ss_hot before the fix:
+   With loads of 40/0.25 um the pushing row missed at ff_cold, at 1.60 %/100mV against at most 1.5 (full sign-off run before the change). A first version of the fixed-vbp bench, run with ``signoff sim`` at each corner on a copy with the old loads and trimmed at the corner's own supply, split the cause. The vbp diode current rose 1.2 to 1.7 %/100mV with vdd, against 0.3 budgeted, and the ring at fixed vbp added +0.24 %/100mV at ff_cold and -0.80 at ss_hot. DC runs of vtoi alone at tt, made outside the project's benches, put about 0.25 %/100mV of the bias term in the degenerated NMOS, 0.7 in the PMOS mirror, whose cascodes hold its drains apart only partly, and 0.7 in the NMOS mirror, whose drain follows vdd. Four attempts were then run with the pushing bench (``signoff sim ... pushing``) at ff_cold and ss_hot, each on a copy with the change:
 
    .. list-table::
       :header-rows: 1
@@ -103,7 +103,7 @@ Supply pushing at ff_cold
       * - NMOS mirror at L = 2 um
         - 2.07
         - 0.06
-        - the sky130 NMOS loses only about 10 % of its output conductance from L = 1 to 2 um, and four times the gate area slows the bias start, which the 10 to 25 ns window then sees
+        - a DC run of one NMOS at tt, outside the project's benches, gave 1.25 %/100mV of drain current per 100 mV of VDS at L = 1 um and still 1.15 at L = 2 um; four times the gate area also slows the bias start, which the 10 to 25 ns window then sees
       * - PMOS cascodes at 280/0.5 um
         - 1.21
         - 2.28

@@ -38,7 +38,7 @@ A finding is closed only where the run that covers it was made and passed. Open 
      - likely miss of pushing
      - Loads at L = 0.35 um, a cascoded PMOS mirror in vtoi, and a P/N ratio chosen with the fixed-vbp bench, which prints the bias, load, swing and drive terms apart at every corner.
      - pushing row and the own rows ``pushing_vtoi``, ``pushing_ring``, ``pushing_load``, ``pushing_swing`` and ``pushing_drive``
-     - pushing closed on the schematic at 1.05 %/100mV worst (ff_cold). The bias line (1.24 to 1.79) and the ring line (down to -1.18 at ss_hot) miss their budget lines and offset each other, listed in ``signoff/pending``
+     - pushing closed on the schematic at 1.05 %/100mV worst (ff_cold). The bias line (1.24 to 1.78) and the ring line (down to -1.20 at ss_hot) miss their budget lines and offset each other, listed in ``signoff/pending``
    * - R5
      - The ring's outputs cross near 0.3 V, where an NMOS-input amplifier decides late on one edge and gives 37.5/62.5 % duty.
      - likely miss of duty

@@ -5,7 +5,7 @@
 * speed it. Loads of 56/0.35 against an input pair of 12 and a cross pair of 6
 * make the swing term (-5.6 %/100 mV at fixed vbp) outweigh the drive (+3.5) and
 * load (+1.3) terms, so the ring alone runs at -0.3 to -1.2 %/100 mV over the
-* corners and cancels most of the bias current's rise with vdd (+1.3 to +1.7).
+* corners and cancels most of the bias current's rise with vdd (+1.2 to +1.8).
 * The input pair was swept from 10 to 16 um: at ff_cold the total has its
 * minimum near 12 to 14 um, so the load length and not the width closes it.
 .subckt delay_cell vdd vss vbp rst inp inn outp outn

@@ -74,7 +74,7 @@ The figures below are from the full sign-off run `signoff run signoff/bukit_cloc
 | logic_bench | RTL and model | 0 failures | | | open, not built |
 | flow_slack_slow, flow_slack_fast, flow_violations | layout | at least 0 ns, 0 | | | open, not built |
 
-The project's own rows in the same run:
+The project's own rows in the same run. The fixed-vbp rows (pushing_vtoi to pushing_drive) were run again with `signoff sim signoff/bukit_clock.toml pushing_terms` at each corner after the bench moved its trim to 1.8 V, the supply of the pushing row, and are given from those runs. The figures at tt did not move.
 
 | Row | Limit | Typical | Worst over the corners | State |
 |---|---|---|---|---|
@@ -85,8 +85,8 @@ The project's own rows in the same run:
 | headroom_degenerated, mirror and load, vctrl 1.3 V | at least 100 mV | 357, 202, 490 mV | 183, 111 (ss_cold), 420 mV (ss_hot) | met (stretch) |
 | ring_to_vtoi at the 1.0 GHz trim | 33.6 to 50.4 | 35.1 | 32.4 at ss_cold | missed (stretch) |
 | vbp_settle, vbp to 90 % after enable | at most 3 ns | 5.43 ns | 6.62 ns at ss_hot | missed (stretch) |
-| pushing_vtoi, bias current against vdd | within 0.3 %/100mV | 1.48 | 1.79 at ff_cold | missed (stretch) |
-| pushing_ring, ring at fixed vbp | within 0.9 %/100mV | -0.79 | -1.18 at ss_hot | missed (stretch) |
+| pushing_vtoi, bias current against vdd | within 0.3 %/100mV | 1.48 | 1.78 at ff_cold | missed (stretch) |
+| pushing_ring, ring at fixed vbp | within 0.9 %/100mV | -0.79 | -1.20 at ss_hot | missed (stretch) |
 | pushing_load, pushing_swing, pushing_drive | none | 1.31, -5.64, 3.54 | | measured |
 
 The scanned count is floor(f x 50 ns) or one more, with f taken from the clk waveform over the gate. At tt the count bench read 44 at 0.884 GHz (vctrl 0.9 V) and 88 at 1.743 GHz (vctrl 1.3 V). At vctrl 1.3 V and ff_cold the ring runs at 2.16 GHz and clk_div8 at 270 MHz, and the count is still within one.
