@@ -3,6 +3,8 @@
 IVERILOG := /usr/local/bin/iverilog
 VVP := /usr/local/bin/vvp
 NGSPICE := ngspice
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
 
 RTL := rtl/freq_counter.sv
 COSIM := build/cosim/freq_counter_cosim.so
@@ -10,10 +12,10 @@ COSIM := build/cosim/freq_counter_cosim.so
 .PHONY: all main test cosim test-logic logic-reset logic-bench
 
 # Build everything that the benches load
-all: cosim
+all: cosim layout
 
 # Run the whole circuit at typical: count scanned against the waveform
-main: cosim
+main: cosim layout
 	signoff sim signoff/bukit_clock.toml count --corner tt
 
 # Run the measurement tests and the logic tests
@@ -45,3 +47,31 @@ logic-bench:
 	mkdir -p build/logic
 	$(IVERILOG) -g2012 -Wall -o build/logic/bench.vvp tests/logic/freq_counter_tb.sv $(RTL)
 	$(VVP) -n build/logic/bench.vvp
+
+# Run the short benches once at the crossings of the specification's ranges
+# Each run gets its own --out folder, because runs of one bench at two corners
+# would share the default folder. Every run takes -j 1, so that xargs holds the
+# machine to two simulations at once, and --samples 0, so that each is one run.
+.PHONY: crossings
+crossings: BENCHES := tuning startup divider duty
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	python3 -m bukit.crossings jobs $(BENCHES) | xargs -P 2 -L 1 sh -c '\
+	  echo "running $$1 at $$0"; \
+	  /usr/bin/time -f "%U %S %e" -o build/crossings/$$0.$$1.time \
+	    signoff sim benches/crossings.toml $$1 --corner $$0 -j 1 --samples 0 --out build/crossings/$$0.$$1 \
+	    > build/crossings/$$0.$$1.log 2>&1; \
+	  echo $$? > build/crossings/$$0.$$1.rc; \
+	  echo "$$1 at $$0 exited with $$(cat build/crossings/$$0.$$1.rc)"'
+	python3 -m bukit.crossings table $(BENCHES)
+
+# Draw the core layout
+.PHONY: layout layout-picture
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/vco_core.py build/layout/vco_core.gds
+
+# Render the committed picture of the layout
+layout-picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout/vco_core.gds doc/vco_core_layout.png $(PDK_ROOT)

@@ -8,7 +8,10 @@ Rsupply vdd_source vdd 0.5
 Vground vss 0 0
 Vcontrol vctrl_source 0 {vctrl}
 Rcontrol vctrl_source vctrl 1k
-Venable en_source 0 PWL(0 0 5n 0 5.1n {vdd} 1u {vdd} 1.0001u 0)
+* The gate closes near 700 ns. en falls 100 ns later, after at least five
+* clk_div8 periods at the slowest corner, so the counter's synchroniser has
+* seen the gate fall before the ring stops.
+Venable en_source 0 PWL(0 0 5n 0 5.1n {vdd} 800n {vdd} 800.1n 0)
 Renable en_source en 100
 
 Xdut vdd vss en vctrl clk clk_div8 bukit_clock
@@ -36,11 +39,12 @@ Rgate gate 0 1k
 .model output_bridge dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
 .model freq_counter_model d_cosim simulation="$ROOT/build/cosim/freq_counter_cosim.so" delay=10p
 
-* The ring runs near 1 GHz, so the step is held to a few picoseconds. Samples start
-* at 250 ns, before the gate opens, to keep the waveform file small.
+* Hold the step to 20 ps at most, which gives the 2.2 GHz ring of ff_cold about
+* 20 points a period, and let the error control shorten it at the edges. Samples
+* start at 250 ns, before the gate opens, to keep the waveform file small.
 .options method=gear
 .save v(clk) v(scan_out) v(gate) v(ref_clk)
-.tran 4p 2.4u 250n 4p
+.tran 20p 2.4u 250n 20p
 
 .control
 set wr_singlescale

@@ -15,18 +15,23 @@ Xdut vdd vss en vctrl clk clk_div8 bukit_clock
 Cclk clk vss 50f
 
 .options method=gear
+.save v(xdut.ringp) v(xdut.ringn)
 .tran 2p 20n
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Run the low end for 1 us, because the ring runs at tens of MHz there.
+* A 20 ns window would read it as stopped.
 alterparam vctrl=0.5
 reset
-run
+tran 20p 1u
 wrdata tuning_low.dat v(xdut.ringp) v(xdut.ringn)
+
 alterparam vctrl=1.3
 reset
-run
+tran 2p 20n
 wrdata tuning_high.dat v(xdut.ringp) v(xdut.ringn)
 rusage time
 .endc

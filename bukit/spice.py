@@ -27,19 +27,27 @@ def corner():
 def simulate(name, body, vectors, folder=None):
     """Run body after the header and the cells, write the vectors, and return them as arrays."""
     folder = Path(folder or setting("DIR"))
-    header = Path(setting("HEADER")).read_text()
-    cells = Path(setting("NETLIST")).read_text()
     data = folder / f"{name}.dat"
     data.unlink(missing_ok=True)
+    control = ["set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data.name} {' '.join(vectors)}"]
+    run_control(name, body, control, folder)
+    return wave.read_wrdata(data)
+
+
+def run_control(name, body, control, folder=None):
+    """Run body after the header and the cells with its own control lines, and return the log."""
+    folder = Path(folder or setting("DIR"))
+    header = Path(setting("HEADER")).read_text()
+    cells = Path(setting("NETLIST")).read_text()
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([
         f"* {name}", header, cells, f'.include "{ROOT}/spice/bukit_clock.spice"', body,
-        ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        f"wrdata {data.name} {' '.join(vectors)}", "rusage time", ".endc", ".end", ""]))
+        ".control", "set num_threads=1", *control, "rusage time", ".endc", ".end", ""]))
     print(f"running {name}", flush=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    problem = FAILED.search(done.stdout + done.stderr)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problem = FAILED.search(log)
     if done.returncode != 0 or problem:
         raise RuntimeError(f"ngspice failed in {name}: {problem[0] if problem else 'exit code ' + str(done.returncode)}")
-    return wave.read_wrdata(data)
+    return log

@@ -44,8 +44,9 @@ def run(name, vctrl, vdd, stop=STOP):
 def next_guess(points, target=TARGET_HZ):
     """Secant step on the two last oscillating points, or the guessed gain from one.
 
-    A step that lands at or below a vctrl where the ring stopped is pulled back to
-    halfway between that vctrl and the lowest oscillating one.
+    A run of 25 ns reads a ring below about 0.3 GHz as 0, because fewer than four
+    periods fit after settling. A step that lands at or below such a vctrl is
+    pulled back to halfway between it and the lowest vctrl that read a frequency.
     """
     live = [(vctrl, frequency) for vctrl, frequency in points if frequency > 0]
     if not live:
@@ -61,9 +62,9 @@ def next_guess(points, target=TARGET_HZ):
             guess = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
 
     lowest_live = min(vctrl for vctrl, _ in live)
-    stopped = [vctrl for vctrl, frequency in points if frequency <= 0 and vctrl < lowest_live]
-    if stopped and guess <= max(stopped):
-        guess = (max(stopped) + lowest_live) / 2
+    too_slow = [vctrl for vctrl, frequency in points if frequency <= 0 and vctrl < lowest_live]
+    if too_slow and guess <= max(too_slow):
+        guess = (max(too_slow) + lowest_live) / 2
     return guess
 
 

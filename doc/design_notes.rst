@@ -114,3 +114,113 @@ Supply pushing at ff_cold
 NMOS mirror headroom after the longer loads
    With the vbp diode at 28/0.35 um its VSG at ss_cold and vctrl 1.3 V rose, vbp fell, and the NMOS mirror under it kept only 83 mV above VDSAT against the 100 mV of the headroom rule (full sign-off run after the load change). The mirror went from 14 and 49 um to 20 and 70 um at L = 1 um, which lowers its VDSAT. The headroom bench then gave 111 mV at ss_cold. The larger gates slow the bias start by about 0.5 ns, which the start-up row absorbs.
 
+
+Bias chain: resistor segments, noise and standby current
+--------------------------------------------------------
+
+Resistor segments
+   The degeneration resistor will be drawn as series segments of the kit's standard width (1.41 um) between two dummies. The kit's res_high_po adds a head of 345.8 ohm um / (w + 0.156 um) and 0.247 um of body to every instance, and LVS merges series segments without seeing either, so the schematic holds exactly the drawn segments as separate instances. On the first-cut sizing the single 12 um resistor became four segments of 2.09 um. The figures below were run with ``signoff sim`` on a copy of the configuration, before and after the split.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - One segment of 12 um
+        - Four segments of 2.09 um
+      * - f_high at ss_cold
+        - 1.5099 GHz
+        - 1.5110 GHz
+      * - f_high at tt
+        - 1.7745 GHz
+        - 1.7763 GHz
+      * - headroom at ss_cold (degenerated, mirror, load)
+        - 183.2, 110.6, 479.6 mV
+        - 183.1, 110.3, 479.5 mV
+      * - headroom at tt
+        - 357, 202, 490 mV (full run of da2ad18)
+        - 356.5, 202.0, 489.2 mV
+
+   The noise sizing below lowers the resistor to two segments of 0.7 um. Two segments is the fewest allowed, and their heads alone are about 440 ohm, so the resistor sets the largest current that the first branch can take at the given tuning.
+
+Bias-chain phase noise
+   The ``bias_noise`` bench trims vctrl to 1.0 GHz at the corner's supply, measures df/dvctrl from two runs 25 mV either side, and runs .noise at 1 MHz on vtoi driving the six ring loads, whose drains are held at the ring's mid level. The loads' current noise from the bias devices alone is referred to vctrl and turned into phase noise through the measured gain. The ring's own devices are not counted. ngspice makes thermal noise in res_high_po although the kit sets ``isnoisy=0``, and the bench fails if the resistor or any device of vtoi shows none.
+
+   On the first-cut sizing the bench gives -79.7 dBc/Hz at tt (gain 2.28 GHz/V, 64.4 nV per root hertz at vctrl). The NMOS mirror's 20/1 diode gives 60 % of the noise power, the 70/1 mirror 17 %, each PMOS mirror device 8 %, the vbp diode 3 % and the resistor 1.8 %. Thermal noise is about a third of the total, so more gate area alone cannot reach -90 dBc/Hz. The relative noise of each device falls with its current, so the current gain was moved into the PMOS mirror right after the low-current branch. The PMOS mirror's VSG is at the 0.93 V limit at ss_cold and vctrl 1.3 V already, and the NMOS mirror keeps only about 100 mV above VDSAT there, so neither can take more overdrive. Each attempt was run with ``signoff sim signoff/bukit_clock.toml bias_noise --corner tt`` (on a copy of the configuration) and kept the chain's total gain vctrl to load current, so f_high stayed in place.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Gains (PMOS, NMOS, vbp diode to loads)
+        - Sizing
+        - bias_phase_noise at tt
+      * - first cut
+        - 1, 3.5, 12
+        - resistor 12 um, PMOS 100/0.15, NMOS 20/1 and 70/1, vbp diode 28/0.35
+        - -79.68 dBc/Hz
+      * - 1
+        - 1, 1, 12
+        - resistor 2 x 0.6 um, XMD 280/1, PMOS 350/0.15, NMOS 140/2 one to one
+        - -85.63 dBc/Hz
+      * - 2
+        - 3, 1, 4
+        - as 1, PMOS mirror 2 x 525/0.15, NMOS 420/2 one to one, vbp diode 84/0.35
+        - -89.33 dBc/Hz
+      * - 3
+        - 4, 1, 3
+        - as 1, PMOS mirror 2 x 700/0.15, NMOS 560/2 one to one, vbp diode 112/0.35
+        - -90.11 dBc/Hz
+
+   Attempt 3 came closest. With the resistor at 2 x 0.7 um (the wider enable switch, 40/0.15, had raised the current at ss_cold until the NMOS mirror kept only 90 mV above VDSAT) it gave the figures below, from single benches on a copy of the configuration, run after the estimated wire loads had been taken out of ``vco_ring``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Corner
+        - Attempt 3
+      * - bias_phase_noise
+        - tt, ss_cold
+        - -89.80, -89.67 dBc/Hz (missed by 0.2 to 0.3 dB)
+      * - startup, conv_startup
+        - ss_hot
+        - 9.14, 9.29 ns (mismatch samples up to 9.27 ns)
+      * - startup, conv_startup
+        - tt
+        - 7.24, 7.29 ns
+      * - headroom_mirror
+        - ss_cold
+        - 101.7 mV
+      * - supply_current
+        - tt
+        - 5.61 mA
+      * - duty_mismatch
+        - ss_cold
+        - 47.90 to 52.86 %
+
+   Attempt 3 is not kept. Its vtoi has about 3400 um2 of gate, about eight times the first cut, and its bias branches draw about 2.3 mA at 1.0 GHz and tt against 0.43 mA. The larger mirror gates slow the bias start until start-up at ss_hot keeps less than 1 ns of margin on the schematic, before the drawn wiring adds its load, and the stretch row is still missed. The first-cut chain with the four resistor segments is the one drawn, and ``bias_phase_noise`` stays a missed stretch row with its figure in ``signoff/pending``. A lower-noise bias chain needs another topology, for example a filtered vbp, rather than more area in this one.
+
+Standby current
+   The ``standby`` bench holds en low for 400 ns and takes the mean supply current over the last quarter of the transient. With the keeper on pgate, its 5 uA is multiplied by the whole chain. The lower chain gain of attempt 3 cut the standby current from about 0.2 mA to 0.1 mA at ss_hot. Moving the keeper to the NMOS diode (a 0.42/4 PMOS from vdd into ngate, on while en is low) multiplies it only by the NMOS mirror and the loads, but the PMOS mirror then starts from vdd.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Keeper
+        - standby_current at ss_hot
+        - startup at ss_hot
+        - vbp_settle at ss_hot
+      * - 5 uA on pgate, first-cut chain
+        - about 204 uA (operating point, from the design review)
+        - 5.04 ns
+        - 6.62 ns
+      * - 5 uA on pgate, attempt 3
+        - 100.4 uA
+        - 9.14 ns
+        - 10.07 ns
+      * - about 3 uA on ngate, attempt 3
+        - 17.3 uA
+        - 16.14 ns
+        - 16.2 ns
+
+   The keeper on pgate is kept with the first-cut chain, because the start-up rows must hold. ``standby_current_50ua`` is missed at every corner, and ``signoff/pending`` gives its figures.

@@ -9,6 +9,10 @@ Xcore vdd vss en vctrl ringp ringn vco_core
 Xconv vdd vss en ringp ringn clk cmos_conv
 Xdivider vdd vss clk clk_div8 tspc_div8
 
-* estimated wire load of the divided clock to the test logic
+* estimated wire loads
+* The core's outputs run to the converter beside it, and the divided clock runs
+* to the test logic.
+Cwire_ringp ringp vss 5f
+Cwire_ringn ringn vss 5f
 Cwire_div8 clk_div8 vss 20f
 .ends bukit_clock

@@ -15,8 +15,10 @@ XMPP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.35 nf=8 ad=16.24 as=16.24
 XMPN outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ same as XMPP
 
 * input pair
-XMIP outn inp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ P/N ratio, sinks about ten times the load current
-XMIN outp inn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as XMIP
+* Four 3 um fingers make the pair common-centroid (ABBA). Every source and
+* drain is a shared 0.28 um strip in the layout, two of each for a device.
+XMIP outn inp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.68 as=1.68 pd=13.12 ps=13.12 $ P/N ratio, sinks about ten times the load current
+XMIN outp inn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.68 as=1.68 pd=13.12 ps=13.12 $ same as XMIP
 
 * cross-coupled pair
 XMXP outp outn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half the input pair, damps the in-phase mode

@@ -33,14 +33,7 @@ XMD2NN2 vss ring2n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 XMD2NP1 vdd ring2n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input contract
 XMD2NP2 vdd ring2n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input contract
 
-* estimated wire loads
-Cring1p ring1p vss 5f
-Cring1n ring1n vss 5f
-Cring2p ring2p vss 5f
-Cring2n ring2n vss 5f
-Coutp outp vss 5f
-Coutn outn vss 5f
-Cvbp vbp vss 15f
+* The wiring comes from the extracted layout (layout/vco_core.py).
 .ends vco_ring
 
 .subckt vco_core vdd vss en vctrl outp outn

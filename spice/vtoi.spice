@@ -8,7 +8,13 @@ XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd
 
 * degenerated converter
 XMD pgate vctrl source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ long, its drain follows vdd; wide for a low VGS
-XR source rbottom vss sky130_fd_pr__res_high_po w=1.41 l=12 $ about 3 kOhm, 67 uA at vctrl 0.9 V (tt)
+* The resistor is drawn as these segments between two dummies. The kit adds a
+* head resistance and 0.247 um of body to every instance, which LVS does not see
+* when it merges series segments, so each drawn segment is its own instance here.
+XR1 source rseg1 vss sky130_fd_pr__res_high_po w=1.41 l=2.09 $ four segments of 2.09 um, 3.0 kOhm in all like one of 12 um, 67 uA at vctrl 0.9 V (tt)
+XR2 rseg1 rseg2 vss sky130_fd_pr__res_high_po w=1.41 l=2.09 $ same as XR1
+XR3 rseg2 rseg3 vss sky130_fd_pr__res_high_po w=1.41 l=2.09 $ same as XR1
+XR4 rseg3 rbottom vss sky130_fd_pr__res_high_po w=1.41 l=2.09 $ same as XR1
 XMS rbottom en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on-resistance small against the resistor
 
 * PMOS mirror

@@ -37,17 +37,17 @@ def test_secant_step_lands_on_a_linear_law():
     assert trim.next_guess(points) == pytest.approx(0.9)
 
 
-def test_secant_step_moves_up_from_a_stopped_ring():
+def test_secant_step_moves_up_from_a_ring_too_slow_to_read():
     assert trim.next_guess([(0.9, 0.0)]) == pytest.approx(1.1)
     assert trim.next_guess([(0.9, 0.8e9)]) == pytest.approx(0.98)
 
 
-def test_secant_step_never_returns_below_a_stopped_ring():
-    # a 2 GHz ring at 0.9 V whose guessed step lands in the dead zone below 0.6 V
+def test_secant_step_never_returns_below_a_ring_too_slow_to_read():
+    # a 2 GHz ring at 0.9 V whose guessed step lands below 0.6 V, where a 25 ns run reads 0
     points = [(0.6, 0.0), (0.9, 2.0e9)]
     assert trim.next_guess(points) == pytest.approx(0.75)
     assert trim.next_guess(list(reversed(points))) == pytest.approx(0.75)
-    # ff_hot: 1.36 GHz at 0.9 V and stopped at 0.5424 V
+    # ff_hot: 1.36 GHz at 0.9 V and read as 0 at 0.5424 V
     assert trim.next_guess([(0.9, 1.3576e9), (0.5424, 0.0)]) == pytest.approx(0.75696)
 
 

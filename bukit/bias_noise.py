@@ -1,0 +1,152 @@
+"""Bias-chain phase noise at 1 MHz offset, an estimate."""
+
+import math
+import re
+import sys
+
+from . import spice, trim
+
+OFFSET_HZ = 1e6
+STEP_V = 0.025
+
+# The ring is replaced by its loads, each drain held at the ring's mid level, and
+# Hsense turns the loads' total current into a voltage (1 V per A) for .noise.
+# KLU breaks .noise, so the deck asks for the sparse solver.
+CIRCUIT = """
+Vsupply vdd 0 {vdd}
+Vground vss 0 0
+Vcontrol vctrl 0 DC {vctrl:.6f} AC 1
+Venable en 0 {vdd}
+Xbias vdd vss en vctrl vbp vtoi
+{loads}
+Vmiddle middle 0 {middle:.6f}
+Hsense sense 0 Vmiddle 1
+.options sparse
+"""
+
+CONTROL = [
+    "op",
+    "print i(vmiddle)",
+    f"noise v(sense) vcontrol lin 1 {OFFSET_HZ:g} {OFFSET_HZ:g} 1",
+    "print all",
+]
+
+
+def subcircuit(netlist, name):
+    """The instance lines of one subcircuit in a flat netlist text."""
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\b[^\n]*\n(.*?)^\.ends\b", netlist)
+    if not found:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return [line.split("$")[0].split() for line in found[1].splitlines() if line.strip() and line[0] in "Xx"]
+
+
+def load_lines(netlist):
+    """The ring's load devices, copied from the delay cell with their drains on middle, one per load."""
+    loads = [words for words in subcircuit(netlist, "delay_cell") if words[0].lower() in ("xmpp", "xmpn")]
+    stages = [words for words in subcircuit(netlist, "vco_ring") if words[-1].lower() == "delay_cell"]
+    if len(loads) != 2 or not stages:
+        raise ValueError(f"expected two loads in delay_cell and stages in vco_ring, found {len(loads)} and {len(stages)}")
+    lines = []
+    for stage in range(len(stages)):
+        for words in loads:
+            lines.append(" ".join([f"Xload{len(lines) + 1}", "middle", "vbp", "vdd", "vdd", *words[5:]]))
+    return lines
+
+
+def printed(log):
+    """Every 'name = number' line of the log."""
+    return {name: float(value) for name, value in re.findall(r"(?m)^\s*(\S+) = ([-+0-9.eE]+)\s*$", log)}
+
+
+def contributions(values):
+    """Noise power at the output of each device, in A^2/Hz, keyed by its instance path."""
+    devices = {}
+    for name, value in values.items():
+        mos = re.fullmatch(r"onoise\.m\.(\S+)\.msky130_fd_pr__\w+", name)
+        resistor = re.fullmatch(r"onoise_r\.(\S+)\.(rbody|rhead)", name)
+        found = mos or resistor
+        if found:
+            devices[found[1]] = devices.get(found[1], 0.0) + value ** 2
+    return devices
+
+
+def check_devices(devices, expected, prefix="xbias."):
+    """Fail unless every expected device of the bias chain makes noise."""
+    silent = [name for name in expected if devices.get(prefix + name, 0.0) <= 0.0]
+    if silent:
+        raise RuntimeError(f"no noise from {', '.join(silent)}: a device model is noiseless here")
+
+
+def gain(low, high, step=STEP_V):
+    """df/dvctrl from two points 2 x step apart, in Hz/V."""
+    if low <= 0 or high <= 0:
+        raise RuntimeError("the ring stopped at one of the gain points")
+    return (high - low) / (2 * step)
+
+
+def phase_noise_dbc(gain_hz_per_v, vctrl_noise, offset=OFFSET_HZ):
+    """L(fm) in dBc/Hz from a vctrl-referred noise density (V/rtHz) through the VCO gain.
+
+    The noise modulates the frequency in a narrow band, so L(fm) = S_f(fm) / (2 fm^2)
+    with S_f = (df/dvctrl)^2 x S_vctrl.
+    """
+    frequency_noise = (gain_hz_per_v * vctrl_noise) ** 2
+    return 10 * math.log10(frequency_noise / (2 * offset ** 2))
+
+
+def main():
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    print(f"bias noise at {corner['name']}", flush=True)
+
+    # trim and gain
+    vctrl, frequency, waves = trim.search(vdd)
+    late = waves["time"] >= trim.SETTLE
+    ring = waves["v(xdut.ringp)"][late]
+    middle = float((ring.max() + ring.min()) / 2)
+    points = []
+    for sign, label in ((-1, "low"), (1, "high")):
+        run = trim.run(f"gain_{label}", vctrl + sign * STEP_V, vdd)
+        points.append(trim.ring_frequency(run))
+        print(f"vctrl {vctrl + sign * STEP_V:.4f} V gives {points[-1] / 1e9:.4f} GHz", flush=True)
+    slope = gain(*points)
+
+    # noise of the loads' current
+    netlist = open(spice.setting("NETLIST")).read()
+    body = CIRCUIT.format(vdd=f"{vdd:.4f}", vctrl=vctrl, middle=middle, loads="\n".join(load_lines(netlist)))
+    values = printed(spice.run_control("noise", body, CONTROL))
+    for name in ("i(vmiddle)", "onoise_spectrum", "inoise_spectrum"):
+        if name not in values:
+            raise RuntimeError(f"the noise run printed no {name}")
+    output, referred = values["onoise_spectrum"], values["inoise_spectrum"]
+    if output <= 0 or referred <= 0:
+        raise RuntimeError("the noise run gave no output noise")
+    transfer = output / referred
+
+    devices = contributions(values)
+    if not math.isclose(sum(devices.values()), output ** 2, rel_tol=0.01):
+        raise RuntimeError(f"the devices' noise adds to {math.sqrt(sum(devices.values())):.4g}, not the total {output:.4g} A/rtHz")
+    check_devices(devices, [words[0].lower() for words in subcircuit(netlist, "vtoi")])
+    bias = {name: power for name, power in devices.items() if name.startswith("xbias.")}
+    bias_power = sum(bias.values())
+    vctrl_noise = math.sqrt(bias_power) / transfer
+    current = values["i(vmiddle)"]
+
+    print(f"trim_vctrl_v = {vctrl:.4f}")
+    print(f"gain_ghz_per_v = {slope / 1e9:.4f}")
+    print(f"load_current_ma = {current * 1e3:.4f}")
+    print(f"current_noise_ppb = {math.sqrt(bias_power) / current * 1e9:.2f}")
+    print(f"vctrl_noise_nv = {vctrl_noise * 1e9:.2f}")
+    print(f"ring_loads_nv = {math.sqrt(output ** 2 - bias_power) / transfer * 1e9:.2f}")
+    print(f"resistor_share_pct = {100 * sum(power for name, power in bias.items() if name.startswith('xbias.xr')) / bias_power:.3f}")
+    ranked = sorted(bias.items(), key=lambda item: -item[1])
+    for place, (name, power) in enumerate(ranked, start=1):
+        label = "largest" if place <= 3 else "then"
+        print(f"{label} {place}: {name} {100 * power / bias_power:.3g} % of the bias chain's noise power")
+    print("estimate of the bias chain's part alone, the ring's own devices not counted")
+    print(f"pn_1mhz_dbc = {phase_noise_dbc(slope, vctrl_noise):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
