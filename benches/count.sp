@@ -8,10 +8,12 @@ Rsupply vdd_source vdd 0.5
 Vground vss 0 0
 Vcontrol vctrl_source 0 {vctrl}
 Rcontrol vctrl_source vctrl 1k
-* The gate closes near 700 ns. en falls 100 ns later, after at least five
-* clk_div8 periods at the slowest corner, so the counter's synchroniser has
-* seen the gate fall before the ring stops.
-Venable en_source 0 PWL(0 0 5n 0 5.1n {vdd} 800n {vdd} 800.1n 0)
+* The gate is open from about 300 to 700 ns. en rises at 280 ns, about four
+* start-up times before the gate opens, and falls 60 ns after it closes, after
+* about five clk_div8 periods at the slowest corner, so the counter's
+* synchroniser has seen the gate fall before the ring stops. The ring runs only
+* this long because the extracted core makes every step of it costly.
+Venable en_source 0 PWL(0 0 280n 0 280.1n {vdd} 760n {vdd} 760.1n 0)
 Renable en_source en 100
 
 Xdut vdd vss en vctrl clk clk_div8 bukit_clock

@@ -15,7 +15,7 @@ Xdut vdd vss en vctrl clk clk_div8 bukit_clock
 Cclk clk vss 50f
 
 .options method=gear
-.tran 2p 30n
+.tran 2p 20n
 
 .control
 set wr_singlescale

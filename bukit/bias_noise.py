@@ -112,9 +112,11 @@ def main():
     slope = gain(*points)
 
     # noise of the loads' current
-    netlist = open(spice.setting("NETLIST")).read()
+    netlist = spice.cells(blocks=True)
+    if spice.extracted(spice.cells()):
+        print("the noise run takes vtoi and the loads from the schematic, because the drawn core is extracted flat")
     body = CIRCUIT.format(vdd=f"{vdd:.4f}", vctrl=vctrl, middle=middle, loads="\n".join(load_lines(netlist)))
-    values = printed(spice.run_control("noise", body, CONTROL))
+    values = printed(spice.run_control("noise", body, CONTROL, blocks=True))
     for name in ("i(vmiddle)", "onoise_spectrum", "inoise_spectrum"):
         if name not in values:
             raise RuntimeError(f"the noise run printed no {name}")

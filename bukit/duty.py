@@ -31,8 +31,9 @@ def main():
         raise RuntimeError("clk or the ring does not toggle at the 1.0 GHz trim")
     level = crossing_level(time, waves["v(xdut.ringp)"], waves["v(xdut.ringn)"], trim.SETTLE)
     late = time >= trim.SETTLE
-    ring = sum(abs(float(numpy.mean(waves[load.lower()][late]))) for load in trim.LOADS)
-    converter = abs(float(numpy.mean(waves[trim.CONVERTER.lower()][late])))
+    loads, converters = trim.currents()
+    ring = sum(abs(float(numpy.mean(waves[load.lower()][late]))) for load in loads)
+    converter = sum(abs(float(numpy.mean(waves[finger.lower()][late]))) for finger in converters)
     print(f"trim_vctrl_v = {vctrl:.4f}")
     print(f"ring_to_vtoi = {ring / converter:.3f}")
     print(f"duty_pct = {clk:.3f}")

@@ -90,18 +90,20 @@ def main():
     late = waves["time"] >= trim.SETTLE
     vsg = float(numpy.mean(waves["v(vdd)"][late] - waves["v(xdut.xcore.vbp)"][late]))
     print(f"vbp held {vsg:.4f} V below the supply", flush=True)
+    if spice.extracted(spice.cells()):
+        print("the fixed-vbp runs take vco_ring, delay_cell and vtoi from the schematic, because the drawn core is extracted flat")
 
     ring = []
     for supply in SUPPLIES:
         body = RING.format(vdd=f"{supply:.4f}", vsg=vsg, stop=f"{trim.STOP * 1e9:g}n")
-        point = ring_point(spice.simulate(f"ring{round(supply * 1000)}", body, ["v(ringp)", "v(ringn)"]))
+        point = ring_point(spice.simulate(f"ring{round(supply * 1000)}", body, ["v(ringp)", "v(ringn)"], blocks=True))
         print(f"vdd {supply:.2f} V at fixed vbp: {point[0] / 1e9:.5f} GHz, swing {point[1]:.4f} V", flush=True)
         ring.append(point)
 
     middle = ring[1][2]
     body = DC.format(vdd=SUPPLIES[1], vsg=vsg, middle=middle, vctrl=vctrl, low=SUPPLIES[0], high=SUPPLIES[-1],
                      step=(SUPPLIES[-1] - SUPPLIES[0]) / 2, saved=f"{LOAD} {DIODE}")
-    currents = spice.simulate("currents", body, [LOAD, DIODE])
+    currents = spice.simulate("currents", body, [LOAD, DIODE], blocks=True)
     sweep = next(iter(currents))
     if not numpy.allclose(currents[sweep], SUPPLIES, atol=1e-6):
         raise RuntimeError(f"the supply sweep ran over {currents[sweep]}, not {SUPPLIES}")

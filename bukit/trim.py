@@ -8,7 +8,7 @@ STEPS = 4
 FIRST_GUESS = 0.9
 GUESSED_GAIN = 2.5e9
 SETTLE = 10e-9
-STOP = 25e-9
+STOP = 20e-9
 
 CIRCUIT = """
 .param vctrl={vctrl} vdd={vdd}
@@ -26,9 +26,18 @@ Cclk clk vss 50f
 .save {saved}
 """
 
-LOADS = [f"@m.xdut.xcore.xring.xstage{stage}.{device}.msky130_fd_pr__pfet_01v8[id]" for stage in (1, 2, 3) for device in ("xmpp", "xmpn")]
-CONVERTER = "@m.xdut.xcore.xbias.xmd.msky130_fd_pr__nfet_01v8[id]"
-VECTORS = ["v(xdut.ringp)", "v(xdut.ringn)", "v(clk)", "v(vdd)", "v(xdut.xcore.vbp)", "i(vsupply)", CONVERTER, *LOADS]
+NODES = ["v(xdut.ringp)", "v(xdut.ringn)", "v(clk)", "v(vdd)", "v(xdut.xcore.vbp)", "i(vsupply)"]
+
+
+def currents():
+    """Drain-current probes of the ring loads and of the degenerated NMOS, for this run's netlist."""
+    devices = spice.core_devices(spice.cells())
+    return [f"{probe}[id]" for probe in devices["loads"]], [f"{probe}[id]" for probe in devices["converter"]]
+
+
+def vectors():
+    loads, converter = currents()
+    return NODES + converter + loads
 
 
 def ring_frequency(waves, start=SETTLE):
@@ -38,13 +47,14 @@ def ring_frequency(waves, start=SETTLE):
 
 
 def run(name, vctrl, vdd, stop=STOP):
-    return spice.simulate(name, CIRCUIT.format(vctrl=f"{vctrl:.6f}", vdd=f"{vdd:.4f}", stop=f"{stop * 1e9:g}n", saved=" ".join(VECTORS)), VECTORS)
+    saved = vectors()
+    return spice.simulate(name, CIRCUIT.format(vctrl=f"{vctrl:.6f}", vdd=f"{vdd:.4f}", stop=f"{stop * 1e9:g}n", saved=" ".join(saved)), saved)
 
 
 def next_guess(points, target=TARGET_HZ):
     """Secant step on the two last oscillating points, or the guessed gain from one.
 
-    A run of 25 ns reads a ring below about 0.3 GHz as 0, because fewer than four
+    A run of 20 ns reads a ring below about 0.45 GHz as 0, because fewer than four
     periods fit after settling. A step that lands at or below such a vctrl is
     pulled back to halfway between it and the lowest vctrl that read a frequency.
     """

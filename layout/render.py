@@ -8,7 +8,13 @@ import klayout.lay as lay
 PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
-def main(gds, png, pdk_root, width=900, height=700):
+def main(gds, png, pdk_root, width=1400):
+    # Size the picture to the layout's aspect
+    layout = db.Layout()
+    layout.read(gds)
+    size = layout.top_cell().dbbox()
+    height = max(200, int(width * size.height() / size.width() * 1.15))
+
     # Load the layout with the kit's layer colours
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")

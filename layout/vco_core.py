@@ -238,6 +238,7 @@ N_RING_Y = (0.0, 5.71)
 N_TOP = 4.1
 BUS = {"outp": 5.46, "outn": 6.26}
 BUS_WIDTH = 0.32
+OUTPUT_TAP = 1.0
 P_RING_Y = (6.28, 15.51)
 P_BOTTOM, P_WIDTH = 7.4, 7.0
 
@@ -334,9 +335,9 @@ def delay_cell(layout):
         y = nmos.gate_line("vss", -1, span=span)
         wire(cell, "li", span[1], y, span[1], 0.2, 0.17)
 
-    # bring the input gates up to met2 at the two ends of the pair
+    # bring the input gates up to met2 over the two middle sources of the pair
     sources = [x for name, x, _, _ in nmos.regions if name == "vss"]
-    inp_x, inn_x = sources[1], sources[4]
+    inp_x, inn_x = sources[2], sources[3]
     inp_y = nmos.gate_line("inp", 1, extra=[inp_x])
     inn_y = nmos.gate_line("inn", 2, extra=[inn_x])
     via(cell, inp_x, inp_y, "li", "m2")
@@ -371,46 +372,52 @@ def delay_cell(layout):
     label(cell, "m2", min(drains), BUS["outn"], "outn")
     box(cell, "boundary", 0, 0, CELL_WIDTH, P_RING_Y[1] + NWELL)
 
-    # mark where the ring's stubs land, in an order with no antiphase neighbours
+    # mark where the ring's stubs land
+    # The outputs are taken as far apart as the inputs, in the same order, so
+    # that the p and n node of every link get tracks of one length.
+    outn_x = inn_x + OUTPUT_TAP
     cell.ports = {"inp": (inp_x, inp_y), "inn": (inn_x, inn_y),
-                  "outn": ((inp_x + inn_x) / 2, BUS["outn"]), "outp": (inn_x + 1.3, BUS["outp"]),
+                  "outn": (outn_x, BUS["outn"]), "outp": (outn_x + inn_x - inp_x, BUS["outp"]),
                   "rst": (rst_x, rst_y), "vss": vss_y, "vdd": vdd_y, "vbp": vbp_y}
     return cell
 
 
-# ring: node tracks on met4 from the lowest up, in phase order so that
-# neighbouring tracks differ by 60 degrees
-TRACKS = ["outn", "ring2n", "ring1n", "outp", "ring2p", "ring1p"]
-TRACK_Y0, TRACK_PITCH = 4.0, 1.2
-STUB_Y = (TRACK_Y0 - 0.2, TRACK_Y0 + 5 * TRACK_PITCH + 0.2)
+# ring: one met4 row for each kind of node, the p and n links inside the outputs
+# The p row holds ring1p at the left and ring2p at the right, end to end, and so
+# does the n row. The order mirrors about the middle, so that each p and n node
+# sees its partner's neighbours.
+ROWS = {"outn": 2.2, "p": 3.8, "n": 6.3, "outp": 7.9}
+ROW_OF = {"ring1p": "p", "ring2p": "p", "ring1n": "n", "ring2n": "n", "outp": "outp", "outn": "outn"}
+# The p tracks are drawn 1 um wide to balance the pairs. Every outn in the delay
+# cell carries about 0.5 fF more than its outp, mostly to vdd and vbp.
+TRACK_WIDTHS = {"outn": 0.3, "p": 1.0, "n": 0.3, "outp": 1.0}
+TRACK_END = 0.25
+STUB_MIN = 0.75   # met3 minimum area on a 0.33 um stub
 STAGES = [  # inp, inn, outp, outn, rst
     ("outn", "outp", "ring1p", "ring1n", "enb"),
     ("ring1p", "ring1n", "ring2p", "ring2n", "vss"),
     ("ring2p", "ring2n", "outp", "outn", "vss"),
 ]
-LOADS = ["ring1n", "ring2n", "ring1p", "ring2p"]
+EDGE_NODES = [("ring1p", "ring1n"), ("ring2p", "ring2n")]
 
 
 def edge_cell(layout):
-    """Row end: the dummy converter inputs of stages one and two, one of each
-    kind for every node, in the wells and rings of a delay cell."""
+    """Row end: the dummy converter inputs of one stage's outputs, two of each
+    kind for each node, in the wells and rings of a delay cell.
+
+    Node a has its gates on the first level and node b on the second, so that
+    their taps lie a source pitch apart, as the stage's inputs do.
+    """
     cell = layout.create_cell("ring_edge")
-    islands_n, islands_p = [], []
-    for index, node in enumerate(LOADS):
-        first, last = index == 0, index == len(LOADS) - 1
-        sequence_n = ["vss", (node, 1), "vss"]
-        sequence_p = ["vdd", (node, -1), "vdd"]
-        if first:
-            sequence_n = ["vss", ("vss", -1)] + sequence_n
-            sequence_p = ["vdd", ("vdd", 1)] + sequence_p
-        if last:
-            sequence_n += [("vss", -1), "vss"]
-            sequence_p += [("vdd", 1), "vdd"]
-        islands_n.append((1.0, sequence_n))
-        islands_p.append((2.0, sequence_p))
+    sequence_n, sequence_p = ["vss", ("vss", -1)], ["vdd", ("vdd", 1)]
+    for node, level in (("a", 1), ("a", 1), ("b", 2), ("b", 2)):
+        sequence_n += ["vss", (node, level)]
+        sequence_p += ["vdd", (node, -level)]
+    sequence_n += ["vss", ("vss", -1), "vss"]
+    sequence_p += ["vdd", ("vdd", 1), "vdd"]
     x0 = RING_X[0] + TAP + 0.35
-    nmos = Row(cell, "n", x0, N_TOP, 0.15, islands_n)
-    pmos = Row(cell, "p", x0, P_BOTTOM + 2.0, 0.15, islands_p)
+    nmos = Row(cell, "n", x0, N_TOP, 0.15, [(1.0, sequence_n)])
+    pmos = Row(cell, "p", x0, P_BOTTOM + 2.0 + LEVEL, 0.15, [(2.0, sequence_p)])
     width = nmos.right + 0.35 + TAP + RING_X[0]
     vss_y = tap_ring(cell, "p", RING_X[0], N_RING_Y[0], width - RING_X[0], N_RING_Y[1], "bottom")
     vdd_y = tap_ring(cell, "n", RING_X[0], P_RING_Y[0], width - RING_X[0], P_RING_Y[1], "top")
@@ -426,15 +433,16 @@ def edge_cell(layout):
                 y = row.gate_line(net, level, span=(x, x))
                 wire(cell, "li", x, y, x, rail, 0.17)
 
-    # join each node's two gates on one met3 stub
+    # join each node's four gates on one met3 stub over the source between them
     cell.stubs = {}
-    for node in LOADS:
-        x = [gate_x for name, gate_x, _, _ in nmos.gates if name == node][0]
-        for row, level in ((nmos, 1), (pmos, -1)):
-            y = row.gate_line(node, level)
+    for node, level in (("a", 1), ("b", 2)):
+        xs = [gate_x for name, gate_x, _, _ in nmos.gates if name == node]
+        x = (xs[0] + xs[-1]) / 2
+        ys = [row.gate_line(node, side * level) for row, side in ((nmos, 1), (pmos, -1))]
+        for y in ys:
             via(cell, x, y, "li", "m3")
-        wire(cell, "m3", x, STUB_Y[0], x, STUB_Y[1], 0.33)
-        cell.stubs[node] = x
+        wire(cell, "m3", x, ys[0], x, ys[1], 0.33)
+        cell.stubs[node] = (x, ys[0], ys[1])
     box(cell, "boundary", 0, 0, width, P_RING_Y[1] + NWELL)
     cell.width = width
     return cell
@@ -442,31 +450,34 @@ def edge_cell(layout):
 
 def vco_ring(layout, stage, edge):
     cell = layout.create_cell("vco_ring")
-    track_y = {node: TRACK_Y0 + index * TRACK_PITCH for index, node in enumerate(TRACKS)}
-    stubs = []   # (node, x)
+    stubs = []   # (node, x, low, high)
 
     # place the edges and stages in a row, the right edge mirrored
     cell.insert(db.DCellInstArray(edge.cell_index(), db.DTrans(0, 0)))
     origins = [edge.width + index * CELL_WIDTH for index in range(3)]
     right = origins[-1] + CELL_WIDTH + edge.width
     cell.insert(db.DCellInstArray(edge.cell_index(), db.DTrans(db.DTrans.M90, right, 0)))
-    for node, x in edge.stubs.items():
-        stubs += [(node, x), (node, right - x)]
+    for (node_a, node_b), mirror in zip(EDGE_NODES, (False, True)):
+        for node, (x, low, high) in ((node_a, edge.stubs["a"]), (node_b, edge.stubs["b"])):
+            stubs.append((node, right - x if mirror else x, low, high))
     for origin, nets in zip(origins, STAGES):
         cell.insert(db.DCellInstArray(stage.cell_index(), db.DTrans(origin, 0)))
         for port, node in zip(("inp", "inn", "outp", "outn"), nets):
             x, y = stage.ports[port]
             via(cell, origin + x, y, "m2", "m3")
-            wire(cell, "m3", origin + x, STUB_Y[0], origin + x, STUB_Y[1], 0.33)
-            stubs.append((node, origin + x))
+            stubs.append((node, origin + x, y, y))
 
-    # run six tracks over one span, each dropping onto its own stubs
-    low = min(x for _, x in stubs) - 0.3
-    high = max(x for _, x in stubs) + 0.3
-    for node, y in track_y.items():
-        wire(cell, "m4", low, y, high, y, 0.3)
-    for node, x in stubs:
-        via(cell, x, track_y[node], "m3", "m4")
+    # run each node's track over its own stubs only
+    for node, row in ROW_OF.items():
+        y = ROWS[row]
+        xs = [x for name, x, _, _ in stubs if name == node]
+        wire(cell, "m4", min(xs) - TRACK_END, y, max(xs) + TRACK_END, y, TRACK_WIDTHS[row])
+    for node, x, low, high in stubs:
+        y = ROWS[ROW_OF[node]]
+        low, high = min(low, y), max(high, y)
+        grow = max(0.0, STUB_MIN - (high - low)) / 2
+        wire(cell, "m3", x, low - grow, x, high + grow, 0.33)
+        via(cell, x, y, "m3", "m4")
 
     # feed stage one's reset from enb below the row, tie the others to vss
     x, y = stage.ports["rst"]

@@ -53,21 +53,20 @@ def test_printed_needs_exactly_one_value(log):
             headroom.printed(log, "supply_v")
 
 
-def run_main(folder):
-    return subprocess.run([sys.executable, "-m", "bukit.headroom"], cwd=ROOT, capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+NODE = "v(xdut.xcore.xring.ring1p)"
 
 
-def test_main_on_the_written_case():
-    print("the bench's post step on tests/cases/headroom")
-    result = run_main(CASES)
-    assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == "headroom_load_mv = 300.0"
+def test_report_on_the_written_case():
+    print("the bench's read-out on tests/cases/headroom")
+    assert headroom.report(CASES, (CASES / "run.log").read_text(), NODE) == pytest.approx(300.0, abs=0.5)
 
 
-def test_main_fails_without_the_waveform(tmp_path):
-    print("a missing waveform fails the post step")
-    shutil.copy(CASES / "run.log", tmp_path / "run.log")
-    result = run_main(tmp_path)
-    assert result.returncode != 0
-    assert "headroom_load_mv" not in result.stdout
+def test_report_fails_without_the_waveform(tmp_path):
+    print("a missing waveform fails the read-out")
+    with pytest.raises(ValueError):
+        headroom.report(tmp_path, (CASES / "run.log").read_text(), NODE)
+
+
+def test_report_fails_on_another_node():
+    with pytest.raises(ValueError):
+        headroom.report(CASES, (CASES / "run.log").read_text(), "v(xdut.xcore.xring_ring1p)")

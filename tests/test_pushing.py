@@ -43,7 +43,7 @@ def test_secant_step_moves_up_from_a_ring_too_slow_to_read():
 
 
 def test_secant_step_never_returns_below_a_ring_too_slow_to_read():
-    # a 2 GHz ring at 0.9 V whose guessed step lands below 0.6 V, where a 25 ns run reads 0
+    # a 2 GHz ring at 0.9 V whose guessed step lands below 0.6 V, where a 20 ns run reads 0
     points = [(0.6, 0.0), (0.9, 2.0e9)]
     assert trim.next_guess(points) == pytest.approx(0.75)
     assert trim.next_guess(list(reversed(points))) == pytest.approx(0.75)
