@@ -41,12 +41,14 @@ Rgate gate 0 1k
 .model output_bridge dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
 .model freq_counter_model d_cosim simulation="$ROOT/build/cosim/freq_counter_cosim.so" delay=10p
 
-* Hold the step to 20 ps at most, which gives the 2.2 GHz ring of ff_cold about
-* 20 points a period, and let the error control shorten it at the edges. Samples
-* start at 250 ns, before the gate opens, to keep the waveform file small.
+* Let the error control set the step, up to 1 ns while the ring is stopped.
+* A 20 ps limit made every step of the frame after en falls cost a whole
+* solution of the extracted core, and moved the measured frequency at tt by
+* less than 0.01 %. The stop bit comes near 2.05 us. Samples start at 250 ns,
+* before the gate opens, to keep the waveform file small.
 .options method=gear
 .save v(clk) v(scan_out) v(gate) v(ref_clk)
-.tran 20p 2.4u 250n 20p
+.tran 20p 2.2u 250n 1n
 
 .control
 set wr_singlescale

@@ -224,3 +224,23 @@ Standby current
         - 16.2 ns
 
    The keeper on pgate is kept with the first-cut chain, because the start-up rows must hold. ``standby_current_50ua`` is missed at every corner, and ``signoff/pending`` gives its figures.
+
+Drawn core
+----------
+
+The core (vtoi, the reset driver and the ring) is drawn by ``layout/vco_core.py`` and signed off through ``signoff/vco_core.toml``, whose DRC, LVS and capacitance extraction run in KLayout, Magic and netgen. Every bench of ``signoff/bukit_clock.toml`` simulates the extracted core in place of the schematic. The figures in this section come from single runs made while the core was drawn (``signoff run signoff/vco_core.toml`` and ``signoff sim ... tuning``), and the README gives those of the full run.
+
+Ring wiring
+   The first drawing of one delay cell, extracted and run in the macro with everything else schematic, lost 20 % of f_high at tt (1.41 against 1.77 GHz). One output bus for each net, shared by both rows and widely spaced, drains on li along the fingers with met1 only above or below the rows, and vbp taken out on met1 at the cell edges brought the loss under 10 % (1.60 GHz at tt, 1.37 GHz at ss_cold). The first ring then ran its six nodes on full-span met4 tracks of about 52 um, stretched by two edge cells that held the dummy converter inputs. The nodes carried 22.9 to 28.6 fF of wiring each, five times the 5 fF that the schematic estimated, and the two nodes of one stage differed by up to 1.9 fF. f_high of the macro fell to 1.264 GHz at ss_cold. The ring now carries the dummy inputs of one link at each end, ring1 and ring2 share one track row for their p nodes and one for their n nodes, and the p rows are widened to make up the 0.5 fF more that each cell's outn carries. The nodes carry 18.1 to 18.7 fF, every p and n node of one stage within 0.15 fF, and core_f_high rose to 1.319 GHz at ss_cold. About 13 fF of each node is inside the delay cell (li along the 7 um load fingers and outp-outn coupling), so a lower figure needs a new load row.
+
+Resistor segments in the layout
+   Magic trims 0.08 um off each end of a res_high_po body and adds 0.16 um back, so the drawn poly.res length equals the schematic's l, and the extracted netlist holds four ``res_high_po_1p41`` of l = 2.09 um. The dummy segments have both ends on vss, and LVS drops them as shorted.
+
+Command benches simulated two cores
+   The command benches wrote the sign-off tool's netlist into their decks and then included ``spice/bukit_clock.spice``, which includes the schematic core. On the schematic the two copies were equal. With the drawn core the deck held the extracted ``vco_core`` and the schematic one under the same name, and ngspice took the extracted one only because it came first. The benches now write the ``bukit_clock`` subcircuit alone, and the blocks that some benches run apart (vtoi, delay_cell, vco_ring in ``bias_noise`` and ``pushing_terms``) are taken from the schematic files only where the netlist lacks them. Those benches print that they did so, and their figures are schematic figures.
+
+Device probes on the extracted core
+   The trim search, the duty bench and the headroom bench read device currents and VDSAT by schematic names (``@m.xdut.xcore.xbias.xmd...``), which the flat extracted netlist does not have, so every trim-based bench failed in the first full run with the drawn core. The benches now find the loads, the degenerated NMOS and the NMOS mirror by what each extracted finger connects to (``bukit.spice.core_devices``), and sum the fingers. The headroom bench became a command bench for that reason.
+
+CPU time of the count bench
+   The extracted core holds every finger as its own device, and the count bench took 94 CPU minutes of analysis time in the first full run with it. The step limit went from 4 to 20 ps, and en now rises at 280 ns and falls at 760 ns, so the ring runs only around the 400 ns gate. With the 20 ps limit the count error stayed within one at tt and ss_hot at both vctrl values (``signoff sim ... count``). The trim search runs 20 ns instead of 25 ns.

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of bukit-clock was reviewed before any circuit was designed, by reading the specification and the plan and working concrete cases through them. A second reading of the plan added cases S1 and S2. Each finding below gives its failing case, its severity, the fix that the design now carries, and the test or run that covers it.
+The plan of bukit-clock was reviewed before any circuit was designed, by reading the specification and the plan and working concrete cases through them. A second reading of the plan added cases S1 and S2, and the review after the first landing added A1 to A9. Each finding below gives its failing case, its severity, the fix that the design now carries, and the test or run that covers it.
 
-A finding is closed only where the run that covers it was made and passed. Open findings are listed in ``signoff/pending`` or are waiting for a block that is not built yet. The runs named here are those of the full sign-off run of 2026-12-25 on commit da2ad18, recorded in the README.
+A finding is closed only where the run that covers it was made and passed. Open findings are listed in ``signoff/pending`` or are waiting for a block that is not built yet. The R and S rows name the full sign-off run of 2026-12-25 on commit da2ad18. The A rows name the full run with the drawn core that the README records.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +31,8 @@ A finding is closed only where the run that covers it was made and passed. Open 
      - A cross-coupled pair as wide as the input pair still lets every stage flip, so a latch fault cannot fail no_latch.
      - blocks the planted fault
      - The planted fault is the stage-one reset device driven by en instead of its inverse. The input NMOS sinks about ten times the load current.
-     - fault ``reset_polarity``
-     - open, the fault is not built
+     - fault ``reset_polarity``, which patches the schematic and the layout script alike
+     - closed. The fault fails no_latch on the extracted core in the full run
    * - R4
      - The loads' output conductance was missing from the pushing budget, and a cancellation tuned at tt can leave more than 1.5 %/100 mV elsewhere.
      - likely miss of pushing
@@ -105,3 +105,57 @@ A finding is closed only where the run that covers it was made and passed. Open 
      - A restart drives the gate low and waits, within the same bound, for the returned gate to fall before it raises the gate again.
      - own row ``logic_rtl``, with restarts in every state of the sequence
      - closed on the RTL, 0 failures in 104 measurements. The bench around the model is not built.
+   * - A1
+     - The tuning bench reads a ring slower than about 0.45 GHz as stopped, so f(0.5 V) is printed as 0, and the documents speak of a dead zone.
+     - false figure
+     - The low end runs 1 us and is measured over the second half of the run. The trim search's comment says that its short runs read slow rings as 0, not that the ring stops.
+     - tuning row ``f_low`` at every corner, and tests/test_tuning.py with a slow ring of known frequency
+     - closed. f_low is 20 to 178 MHz over the corners, on the extracted core
+   * - A2
+     - The en-low current was never measured, and the keeper's 5 uA is multiplied by the mirrors into the loads.
+     - wrong datasheet figure
+     - The ``standby`` bench takes the en-low current from a transient at every corner (own row ``standby_current``). An own stretch row holds it to 50 uA. Two other keepers were tried and are recorded in doc/design_notes.rst. Neither kept the start-up margin, so the keeper is unchanged.
+     - own rows ``standby_current`` and ``standby_current_50ua``
+     - measured, stretch row missed (``signoff/pending``)
+   * - A3
+     - The pending list and the README gave different vbp_settle figures.
+     - inconsistent documents
+     - Every figure in the README and the pending list comes from one named full run.
+     - the README's results
+     - closed
+   * - A4
+     - A circuit fault patched into the schematic alone never reaches the extracted core that the E rows simulate.
+     - planted faults would fail CI
+     - ``vtoi_resistor`` and ``reset_polarity`` patch the schematic and ``layout/vco_core.py`` alike, and their build step draws the layout again.
+     - faults ``vtoi_resistor`` (caught by f_high) and ``reset_polarity`` (caught by no_latch), and ``core_via`` (caught by LVS)
+     - closed. All three are caught in the full runs
+   * - A5
+     - The model's f(1.3 V) is not held, so ``vtoi_resistor`` moves no model figure.
+     - planted fault
+     - A second fault entry against the model's own row, with the model.
+     - not built
+     - open, ``model`` in ``signoff/pending``
+   * - A6
+     - LVS merges series resistor segments, while the kit adds a head resistance to each instance, so a segmented resistor simulates higher than its schematic.
+     - silent loss of f_high
+     - The schematic holds the four drawn segments of 2.09 um as four instances. The extracted netlist has the same four, and f_high and the headroom rows were run again on both.
+     - f_high and the headroom rows on the extracted core
+     - closed. f_high 1.324 GHz and degenerated-NMOS headroom 182 mV at ss_cold
+   * - A7
+     - The model's agreement could be met by construction.
+     - model row
+     - Fit points at least 0.25 V from 0.9 V, and a supply law from 1.7 and 1.9 V.
+     - not built
+     - open, ``model`` in ``signoff/pending``
+   * - A8
+     - No row holds the fastest clk_div8 under the 3.0 ns of the fast timing corner.
+     - risk to the test path
+     - An own row holds the clock under the count bench's gate at vctrl 1.3 V to at most 2.67 GHz at every corner.
+     - own row ``count_clock_fast``
+     - closed. 1.85 GHz at ff_hot
+   * - A9
+     - The bias chain's own noise puts the phase noise near -80 dBc/Hz at 1 MHz before the ring adds its own.
+     - stretch row
+     - The ``bias_noise`` bench prints the bias chain's part at every corner. Three sizings were tried (doc/design_notes.rst). The closest came within 0.2 dB of -90 dBc/Hz with eight times the gate area and 2.3 mA, and cost most of the start-up margin, so it was not kept.
+     - own stretch row ``bias_phase_noise``
+     - stretch row missed, -80.0 to -80.8 dBc/Hz (``signoff/pending``)

@@ -2,7 +2,7 @@
 
 bukit-clock is a SKY130 hard macro that generates the clock of a serial display-link transmit PLL. It is a three-stage differential ring VCO that vctrl tunes over 0.7 to 1.1 GHz at every corner, running from the chip's shared and noisy 1.8 V digital supply (1.7 to 1.9 V, 0 to 85 C). A production test path lets a tester with only a 10 MHz reference read the frequency, and so the gain, through one scan pin.
 
-The circuits are hand-written ngspice netlists on the SKY130 devices nfet_01v8, pfet_01v8 and res_high_po. The test logic is synthesisable SystemVerilog. This is the first cut of the whole circuit. Every block is transistors at schematic level with estimated wire loads, and the core is not drawn yet.
+The circuits are hand-written ngspice netlists on the SKY130 devices nfet_01v8, pfet_01v8 and res_high_po. The test logic is synthesisable SystemVerilog. The core (vtoi and the ring) is drawn by a klayout.db script, checked in KLayout, Magic and netgen, and every bench simulates its extracted netlist. The converter and the divider are simulated as schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -18,10 +18,10 @@ The circuits are hand-written ngspice netlists on the SKY130 devices nfet_01v8, 
 |---|---|---|
 | vtoi | spice/vtoi.spice | source-degenerated NMOS on res_high_po, cascoded PMOS mirror, NMOS mirror, vbp diode, standby keeper |
 | delay_cell | spice/delay_cell.spice | Lee-Kim cell: NMOS input pair, NMOS cross-coupled pair, PMOS current-source loads on vbp, reset device |
-| vco_core | spice/vco_core.spice | vtoi, reset driver and the ring (`vco_ring`): three identical cells with equal loads on every output |
+| vco_core | spice/vco_core.spice, layout/vco_core.py | vtoi, reset driver and the ring (`vco_ring`): three identical cells with equal loads on every output, drawn |
 | cmos_conv | spice/cmos_conv.spice | two complementary self-biased amplifiers with swapped inputs, two cross-coupled pairs, clk driver, enable |
 | tspc_div8 | spice/tspc_div8.spice | three self-starting TSPC divide-by-2 stages |
-| bukit_clock | spice/bukit_clock.spice | top level with the estimated wire load of clk_div8 |
+| bukit_clock | spice/bukit_clock.spice | top level with the estimated wire loads of the core outputs and of clk_div8 |
 | freq_counter | rtl/freq_counter.sv | gate of four ref_clk periods, 8-bit counter on clk_div8, scan frame |
 
 ## Pins
@@ -29,7 +29,7 @@ The circuits are hand-written ngspice netlists on the SKY130 devices nfet_01v8, 
 | Pin | Direction | Level | Description |
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V | shared digital supply |
-| en | input | CMOS | high runs the oscillator; low stops it with clk low and only the bias keeper drawing current |
+| en | input | CMOS | high runs the oscillator; low stops it with clk low and the bias chain held near threshold |
 | vctrl | input | 0.5 to 1.3 V | control voltage from the loop filter, a gate with no DC current |
 | clk | output | CMOS | clock at f, for up to 50 fF beside the divider |
 | test_en | input | CMOS | a rising edge starts one measurement, also while one is running |
@@ -39,7 +39,7 @@ The circuits are hand-written ngspice netlists on the SKY130 devices nfet_01v8, 
 
 ## Operation
 
-With en high, vtoi turns vctrl into a bias current, and the ring's loads mirror 42 times that current from vbp. The frequency rises with vctrl. Below a vctrl that depends on the corner, and lies above 0.5 V at every corner, the bias current is subthreshold and the ring stops, which the tuning range allows. While en is low the stage-one reset device holds the ring in a defined asymmetric state, a 5 uA keeper holds vbp near threshold, and clk is held low. The ring also starts when en is already high and vctrl ramps up from 0 V, as it does at PLL power-up.
+With en high, vtoi turns vctrl into a bias current, and the ring's loads mirror 42 times that current from vbp. The frequency rises with vctrl. At low vctrl the bias current is subthreshold and the ring slows steeply but keeps running, at 20 to 180 MHz at vctrl 0.5 V over the corners. While en is low the stage-one reset device holds the ring in a defined asymmetric state, a 5 uA keeper holds the bias chain near threshold, and clk is held low. The mirrors multiply the keeper current into the ring loads, so the macro draws 178 to 432 uA while en is low (see Results). The ring also starts when en is already high and vctrl ramps up from 0 V, as it does at PLL power-up.
 
 To measure the frequency, raise test_en. On the next synchronised ref_clk edge the gate opens for exactly four ref_clk periods (400 ns), and freq_counter counts clk_div8 edges under the gate. About 800 ns after test_en rises, scan_out starts the frame below, one bit per ref_clk period.
 
