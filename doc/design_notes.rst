@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes record how the first-cut sizes of bukit-clock were reached. The first part gives the figures of the project's own stretch rows at tt and the sizing that they led to. The second part keeps each design failure met on the way, with its cause and its fix. Every figure here is from the schematic with estimated wire loads, because the core is not drawn yet.
+These notes record how the sizes and the layout of bukit-clock were reached. The first part gives the figures of the project's own stretch rows at tt and the sizing that they led to, and the second part keeps each design failure met on the way, with its cause and its fix. The figures of those two parts are from the schematic with estimated wire loads, before the core was drawn. The later sections (bias chain, drawn core, crossings) name the runs behind their figures, and the README gives the figures of the last full run on the extracted core.
 
 Stretch rows at tt
 ------------------
@@ -244,3 +244,49 @@ Device probes on the extracted core
 
 CPU time of the count bench
    The extracted core holds every finger as its own device, and the count bench took 94 CPU minutes of analysis time in the first full run with it. The step limit went from 4 to 20 ps, and en now rises at 280 ns and falls at 760 ns, so the ring runs only around the 400 ns gate. With the 20 ps limit the count error stayed within one at tt and ss_hot at both vctrl values (``signoff sim ... count``). The trim search runs 20 ns instead of 25 ns.
+
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges that the five corners leave out, with ``make crossings`` on commit ad4fc0c (the drawn core, extracted). The corners are defined in ``benches/crossings.toml``. The benches were ``tuning`` (vco_core), ``startup`` (vco_core and cmos_conv), ``divider`` (tspc_div8) and ``duty`` (cmos_conv). The 24 runs took 1905 CPU seconds. Every row of the specification held at every crossing, and no block stopped working.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f_low, f_high (GHz)
+     - startup, conv_startup at vctrl 0.9 V (ns)
+     - clk over clk_div8
+     - duty (%)
+   * - ff, 1.7 V, 85 C
+     - 0.153, 1.699
+     - 4.09, 3.77
+     - 8.000
+     - 48.85
+   * - ss, 1.9 V, 0 C
+     - 0.023, 1.438
+     - 4.07, 3.93
+     - 8.000
+     - 49.31
+   * - tt, low passives
+     - 0.056, 1.717
+     - 3.80, 3.71
+     - 8.000
+     - 49.02
+   * - tt, high passives
+     - 0.053, 1.427
+     - 4.21, 3.97
+     - 8.000
+     - 49.02
+   * - ss, 1.7 V, 0 C, low passives
+     - 0.021, 1.581
+     - 4.28, 4.47
+     - 8.000
+     - 50.59
+   * - ff, 1.9 V, 0 C, high passives
+     - 0.052, 1.512
+     - 3.34, 2.79
+     - 8.000
+     - 48.58
+
+The stretch rows miss at the crossings as they do at the corners. vbp_settle is 5.2 to 5.9 ns against 3 ns at every crossing, and ring_to_vtoi is 31.7 at ss with low passives against at least 33.6. No crossing is kept as a row, because none showed a failure that the five corners do not already bound.

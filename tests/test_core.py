@@ -47,3 +47,22 @@ def test_garbled_file_fails(tmp_path):
     (tmp_path / "core.dat").write_text("time v(outp)\n0 1\n1e-9 0\n")
     with pytest.raises(ValueError):
         core.core_ghz(tmp_path / "core.dat")
+
+
+def test_wiring_sums_every_capacitor_on_a_node():
+    print("wiring of ring1p from two capacitors, one to another ring node")
+    netlist = "Cw0 xring_ring1p vss 1.5e-15\nCw1 xring_ring1p xring_ring1n 2e-15\nX1 a b c d model\n"
+    totals = core.wiring_ff(netlist)
+    assert totals["xring_ring1p"] == pytest.approx(3.5)
+    assert totals["xring_ring1n"] == pytest.approx(2.0)
+    assert totals["outp"] == 0.0
+
+
+def test_wiring_without_capacitors_fails():
+    with pytest.raises(ValueError):
+        core.wiring_ff("X1 a b c d model\n")
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(ValueError):
+        core.wiring_ff("Cw0 outp vss 1.5f.x\n")
