@@ -18,7 +18,7 @@ A finding is closed only where the run that covers it was made and passed. Open 
    * - R1
      - A count bench that stops at 1.5 us loses the frame's last bits, which carry the count's last unit.
      - blocks count and main_typ
-     - The count bench runs to 2.4 us, fails when the start or stop bit is missing, and drops en at 1.0 us, after the count is loaded.
+     - The count bench runs to 2.2 us, past the stop bit near 2.05 us, fails when the start or stop bit is missing, and drops en at 760 ns, about five clk_div8 periods after the gate closes at the slowest corner.
      - count bench at every corner, vctrl 0.9 and 1.3 V
      - closed
    * - R2
