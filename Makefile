@@ -45,7 +45,8 @@ logic-reset:
 
 logic-bench:
 	mkdir -p build/logic
-	$(IVERILOG) -g2012 -Wall -o build/logic/bench.vvp tests/logic/freq_counter_tb.sv $(RTL)
+	$(IVERILOG) -g2012 -Wall -o build/logic/bench.vvp tests/logic/freq_counter_tb.sv $(RTL) \
+	  model/bukit_clock_model.sv
 	$(VVP) -n build/logic/bench.vvp
 
 # Run the short benches once at the crossings of the specification's ranges

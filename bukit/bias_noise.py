@@ -2,7 +2,6 @@
 
 import math
 import re
-import sys
 
 from . import spice, trim
 
@@ -94,24 +93,24 @@ def phase_noise_dbc(gain_hz_per_v, vctrl_noise, offset=OFFSET_HZ):
     return 10 * math.log10(frequency_noise / (2 * offset ** 2))
 
 
-def main():
-    corner = spice.corner()
-    vdd = corner["vdd"]
-    print(f"bias noise at {corner['name']}", flush=True)
-
-    # trim and gain
-    vctrl, frequency, waves = trim.search(vdd)
-    late = waves["time"] >= trim.SETTLE
-    ring = waves["v(xdut.ringp)"][late]
-    middle = float((ring.max() + ring.min()) / 2)
+def trim_and_gain(vdd):
+    """The vctrl of 1.0 GHz with the waveforms of its run, and the gain there in Hz/V."""
+    vctrl, _, waves = trim.search(vdd)
     points = []
     for sign, label in ((-1, "low"), (1, "high")):
         run = trim.run(f"gain_{label}", vctrl + sign * STEP_V, vdd)
         points.append(trim.ring_frequency(run))
         print(f"vctrl {vctrl + sign * STEP_V:.4f} V gives {points[-1] / 1e9:.4f} GHz", flush=True)
-    slope = gain(*points)
+    return vctrl, waves, gain(*points)
 
-    # noise of the loads' current
+
+def bias_part(vdd, vctrl, waves, slope):
+    """Run .noise of vtoi into the ring loads, print its figures, and return L(1 MHz) in dBc/Hz."""
+    late = waves["time"] >= trim.SETTLE
+    ring = waves["v(xdut.ringp)"][late]
+    middle = float((ring.max() + ring.min()) / 2)
+
+    # run .noise of the loads' current
     netlist = spice.cells(blocks=True)
     if spice.extracted(spice.cells()):
         print("the noise run takes vtoi and the loads from the schematic, because the drawn core is extracted flat")
@@ -125,6 +124,7 @@ def main():
         raise RuntimeError("the noise run gave no output noise")
     transfer = output / referred
 
+    # split by device
     devices = contributions(values)
     if not math.isclose(sum(devices.values()), output ** 2, rel_tol=0.01):
         raise RuntimeError(f"the devices' noise adds to {math.sqrt(sum(devices.values())):.4g}, not the total {output:.4g} A/rtHz")
@@ -134,21 +134,20 @@ def main():
     vctrl_noise = math.sqrt(bias_power) / transfer
     current = values["i(vmiddle)"]
 
-    print(f"trim_vctrl_v = {vctrl:.4f}")
+    # print the figures
     print(f"gain_ghz_per_v = {slope / 1e9:.4f}")
     print(f"load_current_ma = {current * 1e3:.4f}")
     print(f"current_noise_ppb = {math.sqrt(bias_power) / current * 1e9:.2f}")
     print(f"vctrl_noise_nv = {vctrl_noise * 1e9:.2f}")
     print(f"ring_loads_nv = {math.sqrt(output ** 2 - bias_power) / transfer * 1e9:.2f}")
-    print(f"resistor_share_pct = {100 * sum(power for name, power in bias.items() if name.startswith('xbias.xr')) / bias_power:.3f}")
+    # The kit names isnoisy=no only in a commented-out form of res_high_po. Its active
+    # r models make thermal noise in ngspice, so the resistor's share is shown.
+    resistor = sum(power for name, power in bias.items() if name.startswith("xbias.xr"))
+    print(f"resistor_share_pct = {100 * resistor / bias_power:.3f}")
+    print(f"the res_high_po segments make {math.sqrt(resistor) / transfer * 1e9:.2f} nV/rtHz at vctrl, "
+          f"{100 * resistor / bias_power:.3g} % of the bias chain's noise power")
     ranked = sorted(bias.items(), key=lambda item: -item[1])
     for place, (name, power) in enumerate(ranked, start=1):
         label = "largest" if place <= 3 else "then"
         print(f"{label} {place}: {name} {100 * power / bias_power:.3g} % of the bias chain's noise power")
-    print("estimate of the bias chain's part alone, the ring's own devices not counted")
-    print(f"pn_1mhz_dbc = {phase_noise_dbc(slope, vctrl_noise):.2f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return phase_noise_dbc(slope, vctrl_noise)

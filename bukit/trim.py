@@ -10,6 +10,10 @@ GUESSED_GAIN = 2.5e9
 SETTLE = 10e-9
 STOP = 20e-9
 
+# A 5 ps step reads f(0.9 V) at tt 0.04 % below a 2 ps one, and the clk duty at
+# the 1.0 GHz trim 0.03 points lower, in half the time.
+STEP = "5p"
+
 CIRCUIT = """
 .param vctrl={vctrl} vdd={vdd}
 Vsupply vdd_source 0 {{vdd}}
@@ -22,7 +26,7 @@ Renable en_source en 100
 Xdut vdd vss en vctrl clk clk_div8 bukit_clock
 Cclk clk vss 50f
 .options method=gear
-.tran 2p {stop}
+.tran {step} {stop}
 .save {saved}
 """
 
@@ -46,9 +50,13 @@ def ring_frequency(waves, start=SETTLE):
     return wave.frequency(waves["time"], difference, 0.0, start)
 
 
+def circuit(vctrl, vdd, stop, saved, step=STEP):
+    return CIRCUIT.format(vctrl=f"{vctrl:.6f}", vdd=f"{vdd:.4f}", step=step, stop=f"{stop * 1e9:g}n", saved=" ".join(saved))
+
+
 def run(name, vctrl, vdd, stop=STOP):
     saved = vectors()
-    return spice.simulate(name, CIRCUIT.format(vctrl=f"{vctrl:.6f}", vdd=f"{vdd:.4f}", stop=f"{stop * 1e9:g}n", saved=" ".join(saved)), saved)
+    return spice.simulate(name, circuit(vctrl, vdd, stop, saved), saved)
 
 
 def next_guess(points, target=TARGET_HZ):

@@ -5,23 +5,46 @@ module freq_counter_tb;
 
   localparam real REF_PERIOD = 100.0;
   localparam real GATE_NS = 400.0;
+  localparam real VDD = 1.8;
+  localparam real NOMINAL_HZ = 1.0e9;
+  localparam real VCTRL_LIMIT = 5.0;
+  localparam int SEARCH_STEPS = 60;
   localparam int FRAME_LIMIT = 80;
+
+  // The model rounds each half period to 1 fs, which can move a count that
+  // sits within a few thousandths of an integer. The window is widened by
+  // 0.01 count for that reason.
+  localparam real COUNT_MARGIN = 0.01;
 
   logic ref_clk = 1'b0;
   logic rst_n = 1'b1;
   logic test_en = 1'b0;
-  logic clk_div8 = 1'b0;
   wire scan_out;
   wire gate;
 
-  real div_period = 8.0;
-  bit div_running = 1'b1;
+  // clock source
+  logic en = 1'b0;
+  real vctrl = 0.0;
+  real vdd = VDD;
+  wire clk;
+  wire clk_div8;
+  real bias_current;
+  real frequency;
+
+  // frequency search
+  logic search_en = 1'b0;
+  real search_vctrl = 0.0;
+  real search_frequency;
+
+  real nominal_vctrl;
 
   int failures = 0;
   int measurements = 0;
 
   realtime gate_rise_time = 0;
   realtime gate_width = 0;
+  real gate_frequency = 0.0;
+  bit frequency_moved = 1'b0;
   int gate_edges = 0;
 
   // Restart coverage: quiet idle, shifting, synchronising, ARM, GATED, WAIT_RISE, WAIT_FALL
@@ -38,31 +61,46 @@ module freq_counter_tb;
     .gate(gate)
   );
 
+  bukit_clock_model source (
+    .en(en),
+    .vctrl(vctrl),
+    .vdd(vdd),
+    .clk(clk),
+    .clk_div8(clk_div8),
+    .bias_current(bias_current),
+    .frequency(frequency)
+  );
+
+  // The source takes its frequency at the start of each half period, so a
+  // trial vctrl could stall it for milliseconds. A second instance with the
+  // same parameters is searched instead, with its en low between searches.
+  bukit_clock_model search (
+    .en(search_en),
+    .vctrl(search_vctrl),
+    .vdd(vdd),
+    .clk(),
+    .clk_div8(),
+    .bias_current(),
+    .frequency(search_frequency)
+  );
+
   // Drive the tester reference
   always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
 
-  // Drive the divided clock, which can stop at either level
-  initial begin
-    #1.3;
-    forever begin
-      if (div_running) begin
-        #(div_period / 2);
-        if (div_running)
-          clk_div8 = ~clk_div8;
-      end else begin
-        wait (div_running);
-      end
-    end
-  end
-
-  // Measure the gate and the edges under it
+  // Measure the gate, the frequency and the edges under it
   always @(posedge gate) begin
     gate_rise_time = $realtime;
+    gate_frequency = frequency;
+    frequency_moved = 1'b0;
     gate_edges = 0;
   end
 
   always @(negedge gate)
     gate_width = $realtime - gate_rise_time;
+
+  always @(frequency)
+    if (gate === 1'b1)
+      frequency_moved = 1'b1;
 
   always @(posedge clk_div8)
     if (gate === 1'b1)
@@ -88,7 +126,8 @@ module freq_counter_tb;
 
   // Flag unknown outputs once reset has been applied
   always @(negedge ref_clk)
-    if ($realtime > 10.0 && ($isunknown(scan_out) || $isunknown(gate))) begin
+    if ($realtime > 10.0 && ($isunknown(scan_out) || $isunknown(gate) || $isunknown(clk_div8)))
+    begin
       $display("FAIL: unknown output at %0.1f ns", $realtime);
       failures++;
     end
@@ -96,6 +135,73 @@ module freq_counter_tb;
   task automatic fail(input string name, input string message);
     $display("FAIL: %s: %s", name, message);
     failures++;
+  endtask
+
+  function automatic int saturate(input int count);
+    return (count > 255) ? 255 : count;
+  endfunction
+
+  // Find the vctrl of a target frequency by bisection, in zero time
+  task automatic find_vctrl(input real target, output real setting);
+    real low;
+    real high;
+    low = 0.0;
+    high = VCTRL_LIMIT;
+    search_en = 1'b1;
+
+    // Check that the target is in reach
+    search_vctrl = high;
+    #0;
+    if (search_frequency < target) begin
+      fail("search", $sformatf("%0.4g Hz is out of reach below %0.1f V", target, high));
+      setting = high;
+      search_en = 1'b0;
+      return;
+    end
+
+    // Halve the interval
+    repeat (SEARCH_STEPS) begin
+      search_vctrl = (low + high) / 2.0;
+      #0;
+      if (search_frequency < target)
+        low = search_vctrl;
+      else
+        high = search_vctrl;
+    end
+    setting = high;
+    search_en = 1'b0;
+  endtask
+
+  // Step the source's vctrl with the gate low, then let the clock settle
+  task automatic set_vctrl(input real setting);
+    if (gate !== 1'b0)
+      fail("bench", "vctrl stepped with the gate high");
+    vctrl = setting;
+    en = 1'b1;
+
+    // Wait out the half period begun at the old frequency, then 16 clk periods
+    @(clk);
+    repeat (2) @(posedge clk_div8);
+  endtask
+
+  task automatic tune(input real target);
+    real setting;
+    find_vctrl(target, setting);
+    set_vctrl(setting);
+    if ((frequency < target * (1.0 - 1.0e-6)) || (frequency > target * (1.0 + 1.0e-6)))
+      fail("search", $sformatf("source at %0.6g Hz, %0.6g Hz searched", frequency, target));
+  endtask
+
+  // Stop the source by en with clk_div8 at the given level
+  task automatic stop_source(input string name, input logic level);
+    if (level)
+      @(posedge clk_div8);
+    else
+      @(negedge clk_div8);
+    en = 1'b0;
+    #1;
+    if (clk_div8 !== level)
+      fail(name, $sformatf("clk_div8 stopped at %b", clk_div8));
   endtask
 
   // Wait for the middle of a period, 20 ns after a rising reference edge
@@ -133,8 +239,10 @@ module freq_counter_tb;
     logic [7:0] count;
     logic valid;
     logic stop;
+    real ideal;
     int low_count;
     int high_count;
+    string expected;
 
     measurements++;
     read_frame(found, count, valid, stop);
@@ -147,17 +255,21 @@ module freq_counter_tb;
     if (valid !== expect_valid)
       fail(name, $sformatf("valid %b, expected %b", valid, expect_valid));
 
-    // Check the count against the gate and the clock period
+    // Check the count against floor(f x 50 ns) and the edges under the gate
+    ideal = gate_frequency * GATE_NS * 1.0e-9 / 8.0;
+    low_count = saturate(int'($floor(ideal - COUNT_MARGIN)));
+    high_count = saturate(int'($floor(ideal + COUNT_MARGIN)) + 1);
+    expected = "no true count";
     if (expect_valid) begin
-      low_count = $floor(GATE_NS / div_period);
-      high_count = low_count + 1;
-      if (low_count > 255) low_count = 255;
-      if (high_count > 255) high_count = 255;
+      expected = $sformatf("expected %0d to %0d", low_count, high_count);
       if (gate_width != GATE_NS)
         fail(name, $sformatf("gate %0.1f ns", gate_width));
+      if (frequency_moved)
+        fail(name, "frequency moved under the gate");
       if ((count < low_count) || (count > high_count))
-        fail(name, $sformatf("count %0d, expected %0d or %0d", count, low_count, high_count));
-      if ((gate_edges <= 255) && (count != gate_edges))
+        fail(name, $sformatf("count %0d, expected %0d to %0d at %0.6g Hz", count, low_count,
+                             high_count, gate_frequency));
+      if (count != saturate(gate_edges))
         fail(name, $sformatf("count %0d, %0d edges under the gate", count, gate_edges));
     end
 
@@ -167,8 +279,8 @@ module freq_counter_tb;
       if (scan_out !== 1'b0)
         fail(name, "scan_out not idle after the frame");
     end
-    $display("%-28s count %3d  valid %b  stop %b  gate %0.0f ns", name, count, valid, stop,
-             gate_width);
+    $display("%-40s f %9.3f MHz  count %3d  %-20s edges %3d  valid %b  stop %b  gate %0.0f ns",
+             name, gate_frequency * 1.0e-6, count, expected, gate_edges, valid, stop, gate_width);
   endtask
 
   // Run one measurement from a rising test_en
@@ -180,11 +292,15 @@ module freq_counter_tb;
     check_frame(name, expect_valid);
   endtask
 
+  // Tune the source and measure
+  task automatic measure_at(input string name, input real target);
+    tune(target);
+    measure(name, 1'b1);
+  endtask
+
   // Follow every abnormal case with a good measurement and no reset
   task automatic recover(input string name);
-    div_period = 8.0;
-    div_running = 1'b1;
-    repeat (2) @(posedge clk_div8);
+    set_vctrl(nominal_vctrl);
     measure({name, ", recovery"}, 1'b1);
   endtask
 
@@ -205,45 +321,70 @@ module freq_counter_tb;
   endtask
 
   initial begin
-    $display("freq_counter testbench");
+    real slow_vctrl;
+    real crawl_vctrl;
+
+    $display("freq_counter testbench on the clock model");
 
     // Reset
     #1 rst_n = 1'b0;
     #24 rst_n = 1'b1;
+
+    // Start the source at 1 GHz
+    find_vctrl(NOMINAL_HZ, nominal_vctrl);
+    $display("vctrl for 1 GHz: %0.4f V", nominal_vctrl);
+    set_vctrl(nominal_vctrl);
     settle();
 
     // Normal measurements
-    measure("125 MHz", 1'b1);
-    div_period = 3.077;
-    measure("325 MHz", 1'b1);
-    div_period = 1.25;
-    measure("800 MHz, saturated", 1'b1);
-    div_period = 23.0;
-    measure("43.5 MHz", 1'b1);
-    recover("43.5 MHz");
+    measure("1 GHz", 1'b1);
+    measure_at("2.6 GHz", 2.6e9);
+    measure_at("348 MHz", 348.0e6);
+    recover("348 MHz");
+
+    // Sweep over the corners' range
+    for (int step = 0; step <= 8; step++)
+      measure_at($sformatf("%0.1f GHz", 0.3 + 0.3 * step), (0.3 + 0.3 * step) * 1.0e9);
+
+    // Counts just below and just above an integer
+    measure_at("1 GHz, 0.02 count below 50", 49.98 / 50.0e-9);
+    measure_at("1 GHz, 0.02 count above 50", 50.02 / 50.0e-9);
+    measure_at("2.7 GHz, 0.02 count below 135", 134.98 / 50.0e-9);
+    measure_at("2.7 GHz, 0.02 count above 135", 135.02 / 50.0e-9);
+
+    // Beyond the corners' range vctrl is driven up to above the supply, outside
+    // the pins' range. The model extrapolates its law there and serves as a
+    // clock source only.
+    measure_at("3 GHz", 3.0e9);
+    measure_at("4 GHz", 4.0e9);
+    measure_at("5.11 GHz, 255 counts", 5.11e9);
+    measure_at("5.13 GHz, saturated", 5.13e9);
+    measure_at("6.4 GHz, saturated", 6.4e9);
+    measure_at("8 GHz, saturated", 8.0e9);
+    recover("8 GHz");
 
     // Stopped clock, low and high
-    div_running = 1'b0;
+    stop_source("stopped low", 1'b0);
     measure("stopped low", 1'b0);
     recover("stopped low");
-    @(posedge clk_div8);
-    div_running = 1'b0;
+    stop_source("stopped high", 1'b1);
     measure("stopped high", 1'b0);
     recover("stopped high");
 
-    // Slow clock, gate missed and gate caught
-    div_period = 12500.0;
+    // Very slow clock (80 kHz at clk_div8), gate missed and gate caught
+    find_vctrl(640.0e3, crawl_vctrl);
+    set_vctrl(crawl_vctrl);
     settle();
     wait (clk_div8 === 1'b0);
     @(posedge clk_div8);
     #5000;
-    measure("80 kHz, gate missed", 1'b0);
+    measure("640 kHz, gate missed", 1'b0);
     settle();
     wait (clk_div8 === 1'b0);
     @(posedge clk_div8);
     #11900;
-    measure("80 kHz, gate caught", 1'b0);
-    recover("80 kHz");
+    measure("640 kHz, gate caught", 1'b0);
+    recover("640 kHz");
 
     // Clock dropped mid-gate
     settle();
@@ -251,7 +392,7 @@ module freq_counter_tb;
     settle();
     test_en = 1'b1;
     @(posedge gate);
-    #200 div_running = 1'b0;
+    #200 en = 1'b0;
     check_frame("dropped mid-gate", 1'b0);
     recover("dropped mid-gate");
 
@@ -261,7 +402,7 @@ module freq_counter_tb;
     settle();
     test_en = 1'b1;
     @(posedge gate);
-    #200 div_running = 1'b0;
+    #200 en = 1'b0;
     @(negedge gate);
     repeat (2) @(posedge ref_clk);
     #50 test_en = 1'b0;
@@ -290,13 +431,13 @@ module freq_counter_tb;
     end
 
     // Restarts at a slow clock, where the old gate can still be in flight
+    find_vctrl(53.333e6, slow_vctrl);
     for (int phase = 0; phase < 5; phase++) begin
       for (int delay = 1; delay < 4; delay++) begin
-        div_period = 150.0;
-        repeat (2) @(posedge clk_div8);
+        set_vctrl(slow_vctrl);
         #(phase * 30.0 + 7.0);
-        restart($sformatf("6.7 MHz restart, %0d/%0d", delay, phase), delay, 1);
-        recover($sformatf("6.7 MHz restart, %0d/%0d", delay, phase));
+        restart($sformatf("53 MHz restart, %0d/%0d", delay, phase), delay, 1);
+        recover($sformatf("53 MHz restart, %0d/%0d", delay, phase));
       end
     end
 
@@ -318,6 +459,7 @@ module freq_counter_tb;
   // Stop a hung run
   initial begin
     #5ms;
+    $display("measurements = %0d", measurements);
     $display("failures = %0d", failures + 1);
     $fatal(1, "timeout");
   end
