@@ -1,5 +1,6 @@
 # bukit-clock build and checks
 
+SHELL := /bin/bash
 IVERILOG := /usr/local/bin/iverilog
 VVP := /usr/local/bin/vvp
 NGSPICE := ngspice
@@ -35,8 +36,9 @@ $(COSIM): rtl/freq_counter_cosim.v $(RTL)
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
 	@echo "built $@"
 
-# Run the reset test and the self-checking bench in Icarus
+# Run the reset test and the self-checking bench in Icarus, and fail on any failure
 test-logic: logic-reset logic-bench
+	@grep -qx 'failures = 0' build/logic/bench.log || { echo "the logic bench reported failures"; exit 1; }
 
 logic-reset:
 	mkdir -p build/logic
@@ -47,7 +49,7 @@ logic-bench:
 	mkdir -p build/logic
 	$(IVERILOG) -g2012 -Wall -o build/logic/bench.vvp tests/logic/freq_counter_tb.sv $(RTL) \
 	  model/bukit_clock_model.sv
-	$(VVP) -n build/logic/bench.vvp
+	set -o pipefail; $(VVP) -n build/logic/bench.vvp | tee build/logic/bench.log
 
 # Run the short benches once at the crossings of the specification's ranges
 # Each run gets its own --out folder, because runs of one bench at two corners
@@ -76,3 +78,16 @@ layout:
 # Render the committed picture of the layout
 layout-picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/vco_core.gds doc/vco_core_layout.png $(PDK_ROOT)
+
+# Place and route the test logic and time it at the slow and fast corners
+.PHONY: flow
+flow:
+	python3 flow/run.py
+
+# Draw the datasheet's curves from the run folders of a full sign-off run
+# RUNS is the spec folder of that run and LABEL names the run on each figure.
+.PHONY: plots
+RUNS ?= build/signoff/bukit_clock/spec
+plots:
+	@test -n "$(LABEL)" || { echo "set LABEL to the run that made the figures"; exit 1; }
+	python3 -m bukit.plots $(RUNS) doc --label "$(LABEL)"

@@ -18,6 +18,12 @@ VVP = "/usr/local/bin/vvp"
 NOMINAL = 1.80
 SUPPLIES = (1.70, 1.90)
 FIT_VCTRL = (0.60, 0.65, 1.15, 1.30)
+
+# The vtoi law takes every fit point, the ring law those from 0.65 V up. At ff_hot,
+# where the ring still runs at 0.6 V, that point bent the ring law enough to move
+# f(0.9 V) by 2.4 %. Its run stays 30 ns long, because the bias current at 0.6 V
+# still settles after 14 ns.
+RING_VCTRL = (0.65, 1.15, 1.30)
 SUPPLY_VCTRL = 1.15
 COMPARED_VCTRL = 0.90
 HIGH_VCTRL = 1.30
@@ -124,25 +130,53 @@ def fit_vtoi(vctrl, current, ut, i_spec=I_SPEC, guesses=((0.5, 1.3, 2e3), (0.7, 
 
 
 # ring law, as in the model
+def swing_growth(current, exponent, curvature):
+    """Vsw(I) / Vsw(I_REFERENCE): ln of it is x u + k u^2, with u = ln(I / I_REFERENCE)."""
+    u = numpy.log(numpy.asarray(current, dtype=float) / CURRENT_REFERENCE)
+    return numpy.exp(u * (exponent + curvature * u))
+
+
 def fit_ring(current, frequency):
-    """CHARGE (C x Vsw at the reference current) and the swing's exponent, from f = I / (C Vsw(I))."""
+    """CHARGE (C x Vsw at the reference current), the swing's exponent and its curvature.
+
+    Three oscillating points fix all three, two leave the curvature at 0, and one
+    leaves the swing constant.
+    """
     live = [(i, f) for i, f in zip(current, frequency) if i > 0 and f > 0]
     if not live:
         raise ValueError("no fit point oscillates")
     if len(live) == 1:
         (i, f), = live
-        return i / f, 0.0
-    x = numpy.log([i / CURRENT_REFERENCE for i, _ in live])
+        return i / f, 0.0, 0.0
+    u = numpy.log([i / CURRENT_REFERENCE for i, _ in live])
     y = numpy.log([i / f for i, f in live])
-    exponent, intercept = numpy.polyfit(x, y, 1)
-    return math.exp(intercept), float(exponent)
+    if len(live) == 2:
+        exponent, intercept = numpy.polyfit(u, y, 1)
+        return math.exp(intercept), float(exponent), 0.0
+    curvature, exponent, intercept = numpy.polyfit(u, y, 2)
+    return math.exp(intercept), float(exponent), float(curvature)
 
 
 def supply_push(low, high, supplies=SUPPLIES):
-    """Relative rise per volt from values at the two supplies about the nominal."""
+    """Coefficient p of (1 + p (vdd - nominal)) that gives high over low at the two supplies."""
     if low <= 0 or high <= 0:
         raise ValueError("a supply point has no value")
-    return (high - low) / (supplies[1] - supplies[0]) / math.sqrt(low * high)
+    ratio = high / low
+    half = (supplies[1] - supplies[0]) / 2
+    return (ratio - 1) / (half * (ratio + 1))
+
+
+def swing_push(ring, bias_push, current, low, high, supplies=SUPPLIES):
+    """SWING_PUSH that makes the model give the core's f(high supply) over f(low supply).
+
+    current is the bias current at the nominal supply, and low and high are the
+    core's frequencies at the two supplies.
+    """
+    _, exponent, curvature = ring
+    half = (supplies[1] - supplies[0]) / 2
+    currents = [current * (1 + bias_push * (supply - NOMINAL)) for supply in supplies]
+    unpushed = [i / swing_growth(i, exponent, curvature) for i in currents]
+    return -supply_push(1.0, (high / low) / (unpushed[1] / unpushed[0]), supplies)
 
 
 # model runs in Icarus
@@ -188,7 +222,7 @@ CLOCKED = """    vctrl = {vctrl};
     #20;
     edges = 0;
     #200;
-    $display("clock %.4f %.3f %.6e", vctrl, vdd, (edges - 1) / (last - first) * 1e9);
+    $display("clock %.4f %.3f %.6e", vctrl, vdd, edges > 1 ? (edges - 1) / (last - first) * 1e9 : 0.0);
 """
 
 PRINTED = re.compile(r"^(law|clock) (\S+) (\S+) (\S+)$")
@@ -196,9 +230,9 @@ PRINTED = re.compile(r"^(law|clock) (\S+) (\S+) (\S+)$")
 
 def parameters(law, ring, bias_push, swing_push, temp):
     vt, slope, i_spec, r_degen = law
-    charge, exponent = ring
+    charge, exponent, curvature = ring
     return {"VT": vt, "SLOPE": slope, "I_SPEC": i_spec, "R_DEGEN": r_degen, "BIAS_PUSH": bias_push,
-            "CHARGE": charge, "SWING_EXPONENT": exponent, "I_REFERENCE": CURRENT_REFERENCE,
+            "CHARGE": charge, "SWING_EXPONENT": exponent, "SWING_CURVATURE": curvature, "I_REFERENCE": CURRENT_REFERENCE,
             "SWING_PUSH": swing_push, "VDD_NOMINAL": NOMINAL, "TEMP_C": temp}
 
 
@@ -264,6 +298,15 @@ def error_pct(model, core):
     return 100 * abs(model - core) / core
 
 
+def unfitted(reason):
+    """Figures of a ring that the fit cannot follow: no frequency and every comparison missed."""
+    print(f"note: {reason}, so the model has no ring law and its figures are printed as 0 GHz and 100 %")
+    for name in ("error_nominal_pct", "error_pct", "error_low_supply_pct", "error_high_supply_pct", "kvco_variation_pct"):
+        print(f"{name} = 100")
+    print("f_high_ghz = 0")
+    return 0
+
+
 def main():
     corner = spice.corner()
     folder = Path(spice.setting("DIR"))
@@ -277,14 +320,20 @@ def main():
 
     # Fit the model
     law = fit_vtoi(FIT_VCTRL, [fit[v][1] for v in FIT_VCTRL], ut)
-    ring = fit_ring([fit[v][1] for v in FIT_VCTRL], [fit[v][0] for v in FIT_VCTRL])
-    live = sum(1 for v in FIT_VCTRL if fit[v][0] > 0)
-    if live < len(FIT_VCTRL):
-        print(f"note: {len(FIT_VCTRL) - live} fit points did not oscillate within the run, so the ring law rests on {live}")
+    if not any(fit[v][0] > 0 for v in RING_VCTRL):
+        return unfitted("no point of the ring law oscillates within its run")
+    ring = fit_ring([fit[v][1] for v in RING_VCTRL], [fit[v][0] for v in RING_VCTRL])
+    live = sum(1 for v in RING_VCTRL if fit[v][0] > 0)
+    if live < len(RING_VCTRL):
+        print(f"note: {len(RING_VCTRL) - live} of the ring law's points did not oscillate within the run, so it rests on {live}")
     bias_push = supply_push(supply[SUPPLIES[0]][1], supply[SUPPLIES[1]][1])
     low, high = supply[SUPPLIES[0]], supply[SUPPLIES[1]]
-    swing_push = -supply_push(low[0] / low[1], high[0] / high[1]) if low[0] > 0 and high[0] > 0 else 0.0
-    values = parameters(law, ring, bias_push, swing_push, corner["temp"])
+    if low[0] > 0 and high[0] > 0:
+        swing = swing_push(ring, bias_push, fit[SUPPLY_VCTRL][1], low[0], high[0])
+    else:
+        print(f"note: the ring did not oscillate at vctrl {SUPPLY_VCTRL} V at both supplies, so SWING_PUSH is 0")
+        swing = 0.0
+    values = parameters(law, ring, bias_push, swing, corner["temp"])
     for name, value in values.items():
         print(f"fitted {name} = {value:.6g}")
 

@@ -290,3 +290,27 @@ Each block's shortest bench was run once, outside CI, at the crossings of the sp
      - 48.58
 
 The stretch rows miss at the crossings as they do at the corners. vbp_settle is 5.2 to 5.9 ns against 3 ns at every crossing, and ring_to_vtoi is 31.7 at ss with low passives against at least 33.6. No crossing is kept as a row, because none showed a failure that the five corners do not already bound.
+
+
+Model, noise estimate and test-logic flow
+-----------------------------------------
+
+The figures in this section come from single runs with ``signoff sim signoff/bukit_clock.toml BENCH --corner C`` on commit 66858b8 and on its working copy before it, and the README gives those of the full run.
+
+Ring law of the model
+   The first ring law was f = I / (C Vsw(vdd)) with one fitted constant, as the plan gives it. At tt the ring's f over the mirror current falls from 4.13 GHz/mA at vctrl 0.65 V to 2.87 GHz/mA at 1.3 V, because the differential swing grows with the load current. A constant fitted at the ends therefore missed f(0.9 V) by several per cent, and a fixed delay added to the period (1/f = C Vsw / I + t0, fitted at 0.65 and 1.3 V) still predicted 0.837 GHz against the core's 0.787 GHz, 6 % high. The model now lets the swing grow as a power of the current, Vsw = Vsw0 (I / 100 uA)^x, and fits C Vsw0 and x from the oscillating fit points. x comes out near 0.17 to 0.19 at every corner, and the prediction at 0.9 V fell within 1 % at tt, ss_cold and ff_hot.
+
+vtoi law of the model
+   With I_SPEC free, the four fit points (0.6, 0.65, 1.15 and 1.3 V) drive the EKV law to its weak-inversion limit, where VT and I_SPEC trade against each other. The fit then ends with VT above the supply and I_SPEC of kiloamperes, and although it predicts I(0.9 V) within 0.4 % it reads as nonsense. I_SPEC is therefore held at 240 uA, seen at the mirror, and VT, n and the degeneration are fitted. Between 60 and 240 uA the prediction at 0.9 V moved by less than 0.5 % at tt, ss_cold and ff_hot, and at 240 uA VT lies between 0.54 and 0.64 V and n between 1.0 and 1.4.
+
+Bias current from the transient
+   A DC sweep of vctrl on the macro with en high gave 77 uA of mirror current at vctrl 1.3 V at tt, against 541 uA in the oscillating transient, because the operating point of the ring is not the one it runs at. The model bench therefore takes every current from the mean mirror current of its transient runs, and runs vctrl 0.6 V although the ring is too slow there to read a frequency within 30 ns.
+
+Step of the transient runs
+   The trim runs stepped at 2 ps. At tt a 5 ps step reads f(0.9 V) 0.04 % lower, the duty at the 1.0 GHz trim 0.03 points lower (48.99 against 49.02 %), and the same trim vctrl within 0.2 mV, in about half the analysis time. The pushing bench at ff_cold gave 0.570 %/100mV at 5 ps against 0.572 at 2 ps. The trim, start-up and ramp benches now step at 5 ps. The model bench steps at 10 ps, which reads f(0.9 V) 0.13 % and f(1.3 V) 0.3 % below 2 ps at tt for a third of the time, and uses that step for both its fit points and the compared point.
+
+Delay cell noise bias
+   The noise bench holds one delay cell's outputs at the ring's crossing level with both inputs there too. At that bias the input and cross-coupled pairs are almost off, and the loads make nearly all of the cell's noise, so the cell's part (about -108 dBc/Hz) is optimistic. With the inputs at the levels that they have in the ring when the outputs cross, one run at tt gave 95.9 pA/rtHz at 1 MHz, mostly flicker noise from the input device that is on, and about -94.3 dBc/Hz for the cells. The sum moved only from -80.4 to -80.2 dBc/Hz, because the bias chain sets it.
+
+Flow repair at two periods
+   The stock flow repairs timing at one clock period for both corners, so the flow places and routes freq_counter at the fast corner's 3.0 ns. At the slow corner that period left about 1 ns for paths between ref_clk and clk_div8 and failed by 0.6 to 0.8 ns, which blocked the hold repair. The repair after global routing then undid the hold buffer on rst_n and left -0.73 ns of removal slack at the slow corner. The flow now repairs setup and then hold with setup violations allowed after the clock tree, and skips the repair after global routing. The routed design is then timed once per corner with its own period, 4.0 ns slow and 3.0 ns fast, with the 5 % derate.

@@ -12,7 +12,8 @@ module bukit_clock_model #(
   // ring
   parameter real CHARGE = 1.0e-13,    // C x Vsw at I_REFERENCE and the nominal supply (C)
   parameter real I_REFERENCE = 100e-6,
-  parameter real SWING_EXPONENT = 0.2,  // Vsw grows as I to this power
+  parameter real SWING_EXPONENT = 0.2,  // d ln Vsw / d ln I at I_REFERENCE
+  parameter real SWING_CURVATURE = 0.0, // half the change of that exponent per unit of ln I
   parameter real SWING_PUSH = 0.5,    // relative rise of C x Vsw per volt of vdd
 
   parameter real VDD_NOMINAL = 1.8,
@@ -64,10 +65,12 @@ module bukit_clock_model #(
     vtoi = middle * (1.0 + BIAS_PUSH * (supply - VDD_NOMINAL));
   endfunction
 
-  // ring: f = I / (C x Vsw(I, vdd))
+  // ring: f = I / (C x Vsw(I, vdd)), ln Vsw growing as x u + k u^2 with u = ln(I / I_REFERENCE)
   function automatic real ring(input real i, input real supply);
-    real swing_charge;
-    swing_charge = CHARGE * (i / I_REFERENCE) ** SWING_EXPONENT * (1.0 + SWING_PUSH * (supply - VDD_NOMINAL));
+    real u, swing_charge;
+    u = $ln(i / I_REFERENCE);
+    swing_charge = CHARGE * $exp(u * (SWING_EXPONENT + SWING_CURVATURE * u))
+                   * (1.0 + SWING_PUSH * (supply - VDD_NOMINAL));
     ring = i / swing_charge;
   endfunction
 
@@ -75,17 +78,37 @@ module bukit_clock_model #(
   assign bias_current = en ? vtoi(vctrl, vdd) : 0.0;
   assign frequency = en ? ring(bias_current, vdd) : 0.0;
 
-  // Toggle clk at the present frequency. Each half period takes the frequency
-  // at its start, so a moving vctrl acts one half period late.
+  // Toggle clk at the present frequency. A change of frequency part way through
+  // a half period keeps the phase already run, so a step of vctrl acts at once.
   initial clk = 1'b0;
 
   always begin : oscillator
+    real phase, started, rate;
+    logic finished;
     wait (en);
     #(STARTUP_NS);
+    phase = 0.0;
     while (en) begin
       if (frequency > 0.0) begin
-        clk = ~clk;
-        #(0.5e9 / frequency);
+        started = $realtime;
+        rate = frequency;
+        finished = 1'b0;
+        fork : half_period
+          begin
+            #((1.0 - phase) * 0.5e9 / rate);
+            finished = 1'b1;
+            disable half_period;
+          end
+          begin
+            @(frequency);
+            disable half_period;
+          end
+        join
+        phase = phase + ($realtime - started) * rate / 0.5e9;
+        if (finished || phase >= 1.0) begin
+          clk = ~clk;
+          phase = 0.0;
+        end
       end else begin
         clk = 1'b0;
         @(frequency or en);
