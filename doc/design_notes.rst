@@ -198,7 +198,114 @@ Bias-chain phase noise
         - ss_cold
         - 47.90 to 52.86 %
 
-   Attempt 3 is not kept. Its vtoi has about 3400 um2 of gate, about eight times the first cut, and its bias branches draw about 2.3 mA at 1.0 GHz and tt against 0.43 mA. The larger mirror gates slow the bias start until start-up at ss_hot keeps less than 1 ns of margin on the schematic, before the drawn wiring adds its load, and the stretch row is still missed. The first-cut chain with the four resistor segments is the one drawn, and ``bias_phase_noise`` stays a missed stretch row with its figure in ``signoff/pending``. A lower-noise bias chain needs another topology, for example a filtered vbp, rather than more area in this one.
+   Attempt 3 is not kept. Its vtoi has about 3400 um2 of gate, about eight times the first cut, and its bias branches draw about 2.3 mA at 1.0 GHz and tt against 0.43 mA. The larger mirror gates slow the bias start until start-up at ss_hot keeps less than 1 ns of margin on the schematic, before the drawn wiring adds its load, and the stretch row is still missed. The first-cut chain with the four resistor segments was drawn first, and ``bias_phase_noise`` stays a missed stretch row with its figure in ``signoff/pending``. A bias chain that reaches -90 dBc/Hz needs another topology, for example a filtered vbp, rather than more area in this one.
+
+Noise sizing on the drawn core
+   The attempts above were run on schematic benches, before the PMOS cascodes were added and before the core was drawn. With the cascodes and the drawn first-cut chain, the ``noise`` bench gives -80.38 dBc/Hz at tt, and the bias chain's part (-80.39) sets it. The NMOS diode gives 61 % of that part, the NMOS mirror 17 %, each PMOS mirror device 8 %, the vbp diode 3 % and XMD 1 %. The sizing of attempt 1 was taken up again on this chain. The first branch carries 3.5 times the first cut's current, the PMOS and NMOS mirrors are one to one, and the vbp diode and the loads are unchanged, so the chain's gain from vctrl to the load current stays within 2 % and the ring sees the same bias.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - First cut
+        - Noise sizing
+      * - resistor
+        - 4 x 2.09 um, 3.0 kOhm
+        - 2 x 0.68 um, 0.87 kOhm
+      * - XMD
+        - 80/1
+        - 280/1
+      * - XMS
+        - 10/0.15
+        - 40/0.15
+      * - XMPD, XMPM
+        - 100/0.15
+        - 364/0.15
+      * - XMPDC, XMPC
+        - 140/0.25
+        - 504/0.25
+      * - XMND, XMNM
+        - 20/1 and 70/1
+        - 160/2 and 160/2
+      * - XMPB, XMK
+        - 28/0.35, 0.42/8
+        - unchanged
+
+   The NMOS diode and mirror now give 33 % of the bias chain's noise each, the two PMOS mirror devices 10 % each and the vbp diode 11 % (``noise`` at tt). L = 2 um keeps the NMOS mirror's flicker noise down, and W/L = 80 keeps its headroom at ss_cold. The drawn core is 207.00 x 25.58 um (5295.1 um2 against 2940.5), because the long rows of vtoi set its width and the 10 um NMOS fingers its height. ``signoff run signoff/vco_core.toml`` ends in SIGNOFF PASS, with core_f_high at 1.349 GHz worst. The figures below are from single benches on the extracted core, each run as ``signoff sim -j 1 signoff/bukit_clock.toml BENCH --corner CORNER --out build/pn/a1/BENCH_CORNER``. The start-up runs outside ss_hot and the duty runs outside tt took ``--samples 0``. The first-cut figures are from the full run in the README, except the noise at tt, which was run the same way, and the load headroom, which is from the resistor table above.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Corner
+        - First cut
+        - Noise sizing
+      * - phase_noise (bias_phase_noise)
+        - tt
+        - -80.38 (-80.39) dBc/Hz
+        - -86.39 (-86.42) dBc/Hz
+      * - phase_noise
+        - ss_cold, ss_hot, ff_cold, ff_hot
+        - about -80.0 to -80.8 dBc/Hz
+        - -86.43, -86.37, -86.18, -86.05 dBc/Hz
+      * - startup, conv_startup
+        - ss_hot
+        - 5.22, 5.23 ns
+        - 8.85, 8.94 ns
+      * - startup_mismatch, 12 samples
+        - ss_hot
+        -
+        - 8.69 to 9.07 ns
+      * - startup
+        - tt, ss_cold, ff_cold, ff_hot
+        - 4.02 ns at tt
+        - 7.10, 8.10, 5.77, 6.21 ns
+      * - vbp_settle
+        - all five
+        - 6.63 ns at ss_hot
+        - 7.04 (ff_cold) to 9.95 ns (ss_hot)
+      * - f_low, f_high
+        - ss_cold
+        - 0.020, 1.324 GHz
+        - 0.021, 1.355 GHz
+      * - f_low, f_high
+        - ff_hot
+        - 0.178 GHz, not given
+        - 0.184, 1.888 GHz
+      * - headroom (degenerated, mirror, load)
+        - ss_cold
+        - 182, 111, 480 mV
+        - 175, 111, 475 mV
+      * - supply_current
+        - tt
+        - 4.50 mA
+        - 4.96 mA
+      * - standby_current
+        - ss_hot, ff_cold
+        - 178, 432 uA
+        - 71, 165 uA
+      * - pushing
+        - ff_cold, ss_hot
+        - 0.572 %/100mV, not given
+        - 0.567, 0.796 %/100mV
+      * - pushing_vtoi
+        - ff_cold
+        - 1.74 %/100mV
+        - 1.75 %/100mV
+      * - duty, duty_mismatch
+        - tt
+        - 49.02 %, 48.38 to 49.51 %
+        - 48.99 %, 48.09 to 49.72 %
+      * - ring_to_vtoi (designed 42, then 12)
+        - tt, ss_cold, ss_hot
+        - 34.1 at tt, 31.7 at ss_cold
+        - 9.84, 9.17, 9.41
+      * - model_agreement, low and high supply, model_f_high
+        - tt
+        - not built
+        - 0.03, 0.96, 1.19 %, 1.579 GHz
+
+   The phase_noise row is met at every corner with at least 1.05 dB of margin, and every binding row that was run holds. The cost is start-up time. The larger NMOS gates (640 um2 against 90 um2) slow the bias start, so start-up at ss_hot keeps about 0.9 ns of margin in the mismatch samples. Transient runs of vtoi alone into the six loads, made outside the project's benches, show that these gates set most of the delay. With the NMOS pair at 120/1.5 um the load current reaches 90 % about 2 ns sooner at ss_hot, for about 0.9 dB more noise at ff_cold. The standby current falls, because the 5 uA keeper is now multiplied by 12 instead of 42. The ring_to_vtoi row now holds the designed ratio of 12 within the same 20 %, and it misses at ss_cold and ss_hot by as much as before. The vtoi_resistor fault now makes both segments 6.8 um long, which gives f_high 0.699 GHz and model_f_high 0.671 GHz at ff_hot.
 
 Standby current
    The ``standby`` bench holds en low for 400 ns and takes the mean supply current over the last quarter of the transient. With the keeper on pgate, its 5 uA is multiplied by the whole chain. The lower chain gain of attempt 3 cut the standby current from about 0.2 mA to 0.1 mA at ss_hot. Moving the keeper to the NMOS diode (a 0.42/4 PMOS from vdd into ngate, on while en is low) multiplies it only by the NMOS mirror and the loads, but the PMOS mirror then starts from vdd.
@@ -234,7 +341,7 @@ Ring wiring
    The first drawing of one delay cell, extracted and run in the macro with everything else schematic, lost 20 % of f_high at tt (1.41 against 1.77 GHz). One output bus for each net, shared by both rows and widely spaced, drains on li along the fingers with met1 only above or below the rows, and vbp taken out on met1 at the cell edges brought the loss under 10 % (1.60 GHz at tt, 1.37 GHz at ss_cold). The first ring then ran its six nodes on full-span met4 tracks of about 52 um, stretched by two edge cells that held the dummy converter inputs. The nodes carried 22.9 to 28.6 fF of wiring each, five times the 5 fF that the schematic estimated, and the two nodes of one stage differed by up to 1.9 fF. f_high of the macro fell to 1.264 GHz at ss_cold. The ring now carries the dummy inputs of one link at each end, ring1 and ring2 share one track row for their p nodes and one for their n nodes, and the p rows are widened to make up the 0.5 fF more that each cell's outn carries. The nodes carry 18.1 to 18.7 fF, every p and n node of one stage within 0.15 fF, and core_f_high rose to 1.319 GHz at ss_cold. About 13 fF of each node is inside the delay cell (li along the 7 um load fingers and outp-outn coupling), so a lower figure needs a new load row.
 
 Resistor segments in the layout
-   Magic trims 0.08 um off each end of a res_high_po body and adds 0.16 um back, so the drawn poly.res length equals the schematic's l, and the extracted netlist holds four ``res_high_po_1p41`` of l = 2.09 um. The dummy segments have both ends on vss, and LVS drops them as shorted.
+   Magic trims 0.08 um off each end of a res_high_po body and adds 0.16 um back, so the drawn poly.res length equals the schematic's l, and the extracted netlist holds two ``res_high_po_1p41`` of l = 0.68 um. The dummy segments have both ends on vss, and LVS drops them as shorted.
 
 Command benches simulated two cores
    The command benches wrote the sign-off tool's netlist into their decks and then included ``spice/bukit_clock.spice``, which includes the schematic core. On the schematic the two copies were equal. With the drawn core the deck held the extracted ``vco_core`` and the schematic one under the same name, and ngspice took the extracted one only because it came first. The benches now write the ``bukit_clock`` subcircuit alone, and the blocks that some benches run apart (vtoi, delay_cell, vco_ring in ``bias_noise`` and ``pushing_terms``) are taken from the schematic files only where the netlist lacks them. Those benches print that they did so, and their figures are schematic figures.

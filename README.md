@@ -39,7 +39,7 @@ The circuits are hand-written ngspice netlists on the SKY130 devices nfet_01v8, 
 
 ## Operation
 
-With en high, vtoi turns vctrl into a bias current, and the ring's loads mirror 42 times that current from vbp. The frequency rises with vctrl. At low vctrl the bias current is subthreshold and the ring slows steeply but keeps running, at 20 to 180 MHz at vctrl 0.5 V over the corners. While en is low the stage-one reset device holds the ring in a defined asymmetric state, a 5 uA keeper holds the bias chain near threshold, and clk is held low. The mirrors multiply the keeper current into the ring loads, so the macro draws 178 to 432 uA while en is low (see Results). The ring also starts when en is already high and vctrl ramps up from 0 V, as it does at PLL power-up.
+With en high, vtoi turns vctrl into a bias current, and the ring's loads mirror 12 times that current from vbp. The frequency rises with vctrl. At low vctrl the bias current is subthreshold and the ring slows steeply but keeps running, at 20 to 180 MHz at vctrl 0.5 V over the corners. While en is low the stage-one reset device holds the ring in a defined asymmetric state, a 5 uA keeper holds the bias chain near threshold, and clk is held low. The mirrors multiply the keeper current into the ring loads, so the macro draws 178 to 432 uA while en is low (see Results). The ring also starts when en is already high and vctrl ramps up from 0 V, as it does at PLL power-up.
 
 To measure the frequency, raise test_en. On the next synchronised ref_clk edge the gate opens for exactly four ref_clk periods (400 ns), and freq_counter counts clk_div8 edges under the gate. About 800 ns after test_en rises, scan_out starts the frame below, one bit per ref_clk period.
 
