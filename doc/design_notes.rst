@@ -398,6 +398,40 @@ Each block's shortest bench was run once, outside CI, at the crossings of the sp
 
 The stretch rows miss at the crossings as they do at the corners. vbp_settle is 5.2 to 5.9 ns against 3 ns at every crossing, and ring_to_vtoi is 31.7 at ss with low passives against at least 33.6. No crossing is kept as a row, because none showed a failure that the five corners do not already bound.
 
+After the noise sizing of vtoi, the benches of the changed core (``tuning``, ``startup`` and ``duty``) were run again at the same six crossings with ``make crossings BENCHES="tuning startup duty"`` on the merged noise sizing (the working copy of dc8ff5b). The 18 runs took 1901 CPU seconds. Every row of the specification held again. Start-up is slowest at tt with high passives, 7.48 ns against 10 ns, and the stretch rows vbp_settle and ring_to_vtoi miss as at the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f_low, f_high (GHz)
+     - startup at 0.9 V, 1.3 V (ns)
+     - duty (%)
+   * - ff_low_supply_hot
+     - 0.158, 1.739
+     - 7.11, 4.52
+     - 48.87
+   * - ss_high_supply_cold
+     - 0.024, 1.459
+     - 7.17, 4.22
+     - 49.28
+   * - tt_passives_low
+     - 0.057, 1.743
+     - 6.69, 4.07
+     - 49.00
+   * - tt_passives_high
+     - 0.055, 1.452
+     - 7.48, 4.55
+     - 48.99
+   * - ss_cold_passives_low
+     - 0.022, 1.622
+     - 7.24, 4.45
+     - 50.56
+   * - ff_cold_passives_high
+     - 0.054, 1.534
+     - 6.37, 3.96
+     - 48.54
+
 
 Model, noise estimate and test-logic flow
 -----------------------------------------

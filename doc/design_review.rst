@@ -132,9 +132,9 @@ A finding is closed only where the run that covers it was made and passed. Open 
    * - A5
      - The model's f(1.3 V) is not held, so ``vtoi_resistor`` moves no model figure.
      - planted fault
-     - A second fault entry against the model's own row, with the model.
-     - not built
-     - open, ``model`` in ``signoff/pending``
+     - The model bench prints the model's f at vctrl 1.3 V, held by the own row ``model_f_high`` (at least 1.1 GHz), and the fault ``vtoi_resistor_model`` applies the same patch against that row.
+     - fault ``vtoi_resistor_model``, own row ``model_f_high``
+     - closed
    * - A6
      - LVS merges series resistor segments, while the kit adds a head resistance to each instance, so a segmented resistor simulates higher than its schematic.
      - silent loss of f_high
@@ -144,9 +144,9 @@ A finding is closed only where the run that covers it was made and passed. Open 
    * - A7
      - The model's agreement could be met by construction.
      - model row
-     - Fit points at least 0.25 V from 0.9 V, and a supply law from 1.7 and 1.9 V.
-     - not built
-     - open, ``model`` in ``signoff/pending``
+     - The model bench fits the vtoi law at vctrl 0.6, 0.65, 1.15 and 1.3 V, the ring law from 0.65 V up, and the supply law at 1.15 V from 1.7 and 1.9 V, then compares the model with the extracted core at 0.9 V at 1.7, 1.8 and 1.9 V, which no fit point comes near.
+     - ``model_agreement`` and the own rows ``model_agreement_low_supply`` and ``model_agreement_high_supply``
+     - closed
    * - A8
      - No row holds the fastest clk_div8 under the 3.0 ns of the fast timing corner.
      - risk to the test path
@@ -156,6 +156,6 @@ A finding is closed only where the run that covers it was made and passed. Open 
    * - A9
      - The bias chain's own noise puts the phase noise near -80 dBc/Hz at 1 MHz before the ring adds its own.
      - stretch row
-     - The ``bias_noise`` bench prints the bias chain's part at every corner. Three sizings were tried (doc/design_notes.rst). The closest came within 0.2 dB of -90 dBc/Hz with eight times the gate area and 2.3 mA, and cost most of the start-up margin, so it was not kept.
-     - own stretch row ``bias_phase_noise``
-     - stretch row missed, -80.0 to -80.8 dBc/Hz (``signoff/pending``)
+     - The ``noise`` bench prints the bias chain's part and the delay cells' part at every corner. The first branch now carries the whole bias current and both mirrors are one to one, with long NMOS mirror devices (doc/design_notes.rst). The estimate fell by about 6 dB, at the cost of start-up time and core area.
+     - stretch rows ``phase_noise`` and own ``bias_phase_noise``
+     - phase_noise met. bias_phase_noise (-90 dBc/Hz) still missed, in ``signoff/pending``
