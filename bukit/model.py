@@ -21,8 +21,8 @@ FIT_VCTRL = (0.60, 0.65, 1.15, 1.30)
 
 # The vtoi law takes every fit point, the ring law those from 0.65 V up. At ff_hot,
 # where the ring still runs at 0.6 V, that point bent the ring law enough to move
-# f(0.9 V) by 2.4 %. Its run stays 30 ns long, because the bias current at 0.6 V
-# still settles after 14 ns.
+# f(0.9 V) by 2.4 %. Its run is as long as the others at low vctrl, because the
+# bias current at 0.6 V settles as slowly.
 RING_VCTRL = (0.65, 1.15, 1.30)
 SUPPLY_VCTRL = 1.15
 COMPARED_VCTRL = 0.90
@@ -31,9 +31,12 @@ GAIN_BAND_HZ = (0.8e9, 1.0e9)
 
 # A 10 ps step reads f(0.9 V) 0.13 % below a 2 ps one at tt, for a third of the time.
 STEP = "10p"
-SETTLE = 8e-9
-STOP = 20e-9
-SLOW_STOP = 30e-9
+STOP = 30e-9
+SLOW_STOP = 50e-9
+# Read the frequency and the current over the last 40 % of each run. At ss_hot the
+# ring at vctrl 0.65 V starts about 20 ns after enable and settles by 27 ns, and at
+# 0.9 V it settles by 17 ns.
+SETTLED_SHARE = 0.6
 SLOW_BELOW = 0.8
 
 BOLTZMANN = 1.380649e-23
@@ -56,8 +59,9 @@ def run(name, vctrl, vdd):
     stop = SLOW_STOP if vctrl < SLOW_BELOW else STOP
     waves = spice.simulate(name, trim.circuit(vctrl, vdd, stop, saved, STEP), saved)
     time = waves["time"]
-    frequency = wave.frequency(time, waves["v(xdut.ringp)"] - waves["v(xdut.ringn)"], 0.0, SETTLE)
-    late = time >= SETTLE
+    settled = SETTLED_SHARE * stop
+    frequency = wave.frequency(time, waves["v(xdut.ringp)"] - waves["v(xdut.ringn)"], 0.0, settled)
+    late = time >= settled
     current = float(sum(numpy.mean(numpy.abs(waves[probe][late])) for probe in mirrors))
     print(f"core at vctrl {vctrl:.2f} V, vdd {vdd:.2f} V: {frequency / 1e9:.4f} GHz, mirror {current * 1e6:.2f} uA", flush=True)
     return frequency, current

@@ -7,8 +7,9 @@ TOLERANCE = 0.005
 STEPS = 4
 FIRST_GUESS = 0.9
 GUESSED_GAIN = 2.5e9
-SETTLE = 10e-9
-STOP = 20e-9
+# The bias chain of the noise sizing settles in up to 13 ns at ss_hot.
+SETTLE = 13e-9
+STOP = 23e-9
 
 # A 5 ps step reads f(0.9 V) at tt 0.04 % below a 2 ps one, and the clk duty at
 # the 1.0 GHz trim 0.03 points lower, in half the time.
@@ -62,8 +63,8 @@ def run(name, vctrl, vdd, stop=STOP):
 def next_guess(points, target=TARGET_HZ):
     """Secant step on the two last oscillating points, or the guessed gain from one.
 
-    A run of 20 ns reads a ring below about 0.45 GHz as 0, because fewer than four
-    periods fit after settling. A step that lands at or below such a vctrl is
+    A run reads a ring below about 0.45 GHz as 0, because fewer than four periods
+    fit in the 10 ns after settling. A step that lands at or below such a vctrl is
     pulled back to halfway between it and the lowest vctrl that read a frequency.
     """
     live = [(vctrl, frequency) for vctrl, frequency in points if frequency > 0]
