@@ -26,9 +26,10 @@ def matches(path, pattern):
 
 
 def model_curve(folder):
-    """The model's swept law and the core's fit points at 1.8 V, in V and GHz."""
+    """The model's swept law and the core's oscillating points at 1.8 V, in V and GHz."""
     law = [(float(m[1]), float(m[3]) / 1e9) for m in matches(folder / "model_run.log", LAW) if abs(float(m[2]) - 1.8) < 1e-6]
-    core = [(float(m[1]), float(m[3])) for m in matches(folder / "command.log", CORE) if abs(float(m[2]) - 1.8) < 1e-6]
+    core = [(float(m[1]), float(m[3])) for m in matches(folder / "command.log", CORE)
+            if abs(float(m[2]) - 1.8) < 1e-6 and float(m[3]) > 0]
     return law, core
 
 
@@ -93,7 +94,7 @@ def main(arguments=None):
     time = waves["time"] * 1e9
     for name, label in (("v(en)", "en"), ("v(xdut.ringp)", "ringp"), ("v(xdut.ringn)", "ringn"), ("v(clk)", "clk")):
         axes.plot(time, waves[name], label=label, linewidth=1)
-    axes.set(xlabel="time (ns)", ylabel="V", xlim=(0, 12),
+    axes.set(xlabel="time (ns)", ylabel="V", xlim=(0, 14),
              title=f"Start-up from enable, tt, vctrl 0.9 V, extracted core\n{options.label}")
     axes.legend(fontsize=8, loc="right")
     axes.grid(alpha=0.3)

@@ -117,3 +117,141 @@ The model follows three laws. The bias current is that of an EKV NMOS under sour
 The parameters default to the fit at tt. The model bench fits them at each corner from runs of the extracted core, at vctrl 0.6, 0.65, 1.15 and 1.3 V at 1.8 V and at 1.15 V at 1.7 and 1.9 V, and prints them as ``fitted NAME = value`` lines in its log (build/signoff/bukit_clock/spec/model/CORNER/command.log after a sign-off run). To simulate another corner, override the parameters with those values. I_SPEC is held at 240 uA in the fit, and the fit points of the ring law start at 0.65 V. The model is compared with the extracted core at vctrl 0.9 V, which no fit point comes near, so that comparison is a prediction.
 
 The model is checked between vctrl 0.4 and 1.4 V and vdd 1.7 and 1.9 V. Outside that range it extrapolates its laws, and it is then a clock source only.
+
+Performance
+-----------
+
+The figures below are from the CI run (``bash .ci/run`` on a clean clone) of commit 0999608, which ran ``signoff run`` on signoff/bukit_clock.toml and signoff/vco_core.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 85 C), and the mismatch run has 12 fixed-seed samples at tt.
+
+The view says what was simulated. E is the extracted core: Magic's capacitance-only extraction of the drawn vco_core, with cmos_conv and tspc_div8 as schematics with estimated wire loads. T is the same netlist where the specification asks for transistors. M is the real-number model. RTL is freq_counter in Icarus, and layout is freq_counter routed by the stock OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - View
+     - Limit
+     - tt
+     - Worst over the corners
+   * - f at vctrl 0.5 V (f_low)
+     - E
+     - at most 0.7 GHz
+     - 0.056 GHz
+     - 0.184 GHz (ff_hot)
+   * - f at vctrl 1.3 V (f_high)
+     - E
+     - at least 1.1 GHz
+     - 1.580 GHz
+     - 1.355 GHz (ss_cold)
+   * - Supply pushing, 1.7 to 1.9 V, at the vctrl of 1.0 GHz
+     - E
+     - at most 1.5 %/100mV
+     - 0.067 %/100mV
+     - 0.731 %/100mV (ss_hot)
+   * - Enable to full differential swing, vctrl 0.9 V
+     - E
+     - at most 10 ns
+     - 7.10 ns
+     - 8.85 ns (ss_hot), 6.99 to 7.29 ns over the mismatch run
+   * - Latched or stopped ring after enable, vctrl 0.9 and 1.3 V
+     - E
+     - none
+     - none
+     - none, also over the mismatch run
+   * - Enable to full-swing clk, vctrl 0.9 V
+     - E
+     - at most 10 ns
+     - 7.10 ns
+     - 8.94 ns (ss_hot)
+   * - clk duty cycle at 1.0 GHz
+     - E
+     - 45 to 55 %
+     - 48.98 %
+     - 48.33 % (ff_hot), 48.08 to 49.71 % over the mismatch run
+   * - Scanned count against floor(f x 50 ns), vctrl 0.9 and 1.3 V
+     - T
+     - within 1 count
+     - 1 (40 at 0.799 GHz), 0 (78 at 1.573 GHz)
+     - 1
+   * - Supply current at 1.0 GHz, 1.8 V, 27 C, with converter and divider
+     - T
+     - at most 8 mA
+     - 4.95 mA
+     -
+   * - Model against the extracted core, f at vctrl 0.9 V and the corner's supply
+     - M against E
+     - within 3 %
+     - 0.51 %
+     - 1.45 % (ff_cold)
+   * - Model against the extracted core at 1.7 V and at 1.9 V
+     - M against E
+     - within 3 %
+     - 0.19 %, 1.23 %
+     - 1.20 % (ss_cold), 1.45 % (ff_cold)
+   * - Phase noise at 1 MHz offset, an estimate
+     - T
+     - at most -85 dBc/Hz (stretch)
+     - -86.41 dBc/Hz
+     - -86.21 dBc/Hz (ff_cold)
+   * - Gain variation across 0.8 to 1.0 GHz
+     - M
+     - below 30 % (stretch)
+     - 1.93 %
+     - 2.07 % (ss_cold)
+   * - Supply current with en low
+     - T
+     - none
+     - 107 uA
+     - 71 uA (ss_hot) to 188 uA (ff_hot)
+   * - Test logic bench around the model
+     - RTL and M
+     - no failure
+     - 0 failures in 123 frames
+     -
+   * - Test logic with unknown outputs after reset
+     - RTL
+     - none
+     - none
+     -
+   * - Test logic slack, slow corner at 4.0 ns and fast corner at 3.0 ns, 5 % derate
+     - layout
+     - at least 0 ns
+     - 0.278 ns slow, 0.170 ns fast
+     -
+   * - Test logic routing violations
+     - layout
+     - none
+     - 0
+     -
+
+The core (vtoi, the reset driver and the ring) is drawn in 207.00 x 25.58 um (5295.1 um2), with zero DRC errors in KLayout and Magic and an LVS match in netgen. The phase-noise figure is the sum in power of the bias chain's part (-86.44 dBc/Hz at tt) and the delay cells' part (-108.23 dBc/Hz at tt). The bias chain's part runs vtoi and the ring loads from the schematic, because the extracted core is flat, and its trim to 1.0 GHz runs on the extracted core. Supply noise is not included.
+
+Typical curves
+--------------
+
+Each curve is drawn by ``make plots`` (bukit/plots.py) from the run folders of the CI run named above.
+
+.. figure:: f_vctrl.png
+
+   Frequency against vctrl at 1.8 V. The lines are the model fitted at each corner and the dots are the extracted core's runs. The grey band is the 0.7 to 1.1 GHz that vctrl must cover.
+
+.. figure:: f_vdd.png
+
+   Frequency against vdd, with vctrl held where the core runs at 1.0 GHz at 1.8 V.
+
+.. figure:: startup.png
+
+   Start-up from enable at tt and vctrl 0.9 V. en rises at 2 ns.
+
+.. figure:: clk_1ghz.png
+
+   The ring outputs and clk at 1.0 GHz at tt.
+
+.. figure:: vco_core_layout.png
+
+   Layout of vco_core. From left to right: the reset driver, vtoi and the ring of three delay cells between two end cells that hold the dummy converter inputs.
+
+Integration
+-----------
+
+Keep vctrl's source impedance low at high frequencies, because the gain is about 2 GHz/V and every millivolt of noise on vctrl moves f by about 2 MHz. The benches drive vctrl through 1 kOhm and en through 100 Ohm, and load clk with 50 fF. Raise en at least 10 ns before the PLL needs a clock. freq_counter is synthesised from rtl/freq_counter.sv with the constraints in flow/constraint.sdc, in which the first stages of the three synchronisers are the only exceptions.

@@ -398,7 +398,7 @@ Each block's shortest bench was run once, outside CI, at the crossings of the sp
 
 The stretch rows miss at the crossings as they do at the corners. vbp_settle is 5.2 to 5.9 ns against 3 ns at every crossing, and ring_to_vtoi is 31.7 at ss with low passives against at least 33.6. No crossing is kept as a row, because none showed a failure that the five corners do not already bound.
 
-After the noise sizing of vtoi, the benches of the changed core (``tuning``, ``startup`` and ``duty``) were run again at the same six crossings with ``make crossings BENCHES="tuning startup duty"`` on the merged noise sizing (the working copy of dc8ff5b). The 18 runs took 1901 CPU seconds. Every row of the specification held again. Start-up is slowest at tt with high passives, 7.48 ns against 10 ns, and the stretch rows vbp_settle and ring_to_vtoi miss as at the corners.
+After the noise sizing of vtoi, which was later not kept (see "Noise sizing not kept"), the benches of the changed core (``tuning``, ``startup`` and ``duty``) were run again at the same six crossings with ``make crossings BENCHES="tuning startup duty"`` on the merged noise sizing (the working copy of dc8ff5b). The 18 runs took 1901 CPU seconds. Every row of the specification held again. Start-up is slowest at tt with high passives, 7.48 ns against 10 ns, and the stretch rows vbp_settle and ring_to_vtoi miss as at the corners.
 
 .. list-table::
    :header-rows: 1
@@ -455,3 +455,12 @@ Delay cell noise bias
 
 Flow repair at two periods
    The stock flow repairs timing at one clock period for both corners, so the flow places and routes freq_counter at the fast corner's 3.0 ns. At the slow corner that period left about 1 ns for paths between ref_clk and clk_div8 and failed by 0.6 to 0.8 ns, which blocked the hold repair. The repair after global routing then undid the hold buffer on rst_n and left -0.73 ns of removal slack at the slow corner. The flow now repairs setup and then hold with setup violations allowed after the clock tree, and skips the repair after global routing. The routed design is then timed once per corner with its own period, 4.0 ns slow and 3.0 ns fast, with the 5 % derate.
+
+Settling after the noise sizing
+   With the noise-sized bias chain the first full run (CI run of 6eab7a4) missed model_agreement at ss_hot by 5.84 %. The core's runs at vctrl 0.9 V were read from 8 ns on, while the ring at ss_hot reached its final frequency only after about 17 ns, so the core's f(0.9 V) was read low and rose with vdd by 8 % between 1.8 and 1.9 V. At 0.65 V the ring started only after about 20 ns and read 0. With 30 ns runs (50 ns below vctrl 0.8 V) read over their last 40 %, the model bench gave 0.42 % at ss_hot. The model bench keeps the reading over the last 40 % of each run, now 25 ns long (40 ns below 0.8 V) for the first-cut chain.
+
+Noise sizing not kept
+   The CI run of 0999608 signed off the noise-sized core, with every row met (phase_noise -86.21 dBc/Hz worst at ff_cold, startup 8.85 ns at ss_hot), but it took 221 CPU minutes of user time against the ceiling of about 180, and 35 minutes on 8 cores. The noise-sized vtoi has 312 fingers against 132, and the extracted core 463 devices against 285, and every bench slowed with it. Two count runs at tt took 577 CPU seconds with the first-cut core and 902 with the noise-sized one, run side by side. The count bench alone took 78 CPU minutes. Fewer and wider fingers would need a new floor plan for vtoi, which was not drawn. The first-cut chain is therefore kept, and phase_noise stays a missed stretch row with its best figure from that run.
+
+Logic bench out of search range
+   With the model's defaults refitted on the noise-sized core, the logic bench could not find the vctrl of its 8 GHz case below 5 V, because the swing's curvature slows the model's rise at high currents. The case is kept, and the search now runs up to 20 V. The bench uses the model there only as a clock source, far outside the pins' range.

@@ -156,6 +156,6 @@ A finding is closed only where the run that covers it was made and passed. Open 
    * - A9
      - The bias chain's own noise puts the phase noise near -80 dBc/Hz at 1 MHz before the ring adds its own.
      - stretch row
-     - The ``noise`` bench prints the bias chain's part and the delay cells' part at every corner. The first branch now carries the whole bias current and both mirrors are one to one, with long NMOS mirror devices (doc/design_notes.rst). The estimate fell by about 6 dB, at the cost of start-up time and core area.
+     - The ``noise`` bench prints the bias chain's part and the delay cells' part at every corner. A sizing with the whole bias current in the first branch and one-to-one mirrors met phase_noise at -86.2 dBc/Hz on the drawn core, but it slowed start-up to 8.85 ns at ss_hot and raised CI's CPU time to 221 minutes, so it was not kept (doc/design_notes.rst).
      - stretch rows ``phase_noise`` and own ``bias_phase_noise``
-     - phase_noise met. bias_phase_noise (-90 dBc/Hz) still missed, in ``signoff/pending``
+     - stretch rows missed, in ``signoff/pending``

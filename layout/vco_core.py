@@ -505,18 +505,18 @@ def report(cell):
 # V-to-I converter: device sizes (w, l, nf) as in spice/vtoi.spice
 VTOI = {
     "XMEP": (1, 0.15, 1), "XMEN": (0.5, 0.15, 1),
-    "XMD": (280, 1, 28), "XMS": (40, 0.15, 4),
-    "XMPD": (364, 0.15, 52), "XMPM": (364, 0.15, 52),
-    "XMPDC": (504, 0.25, 72), "XMPC": (504, 0.25, 72),
+    "XMD": (80, 1, 16), "XMS": (10, 0.15, 2),
+    "XMPD": (100, 0.15, 20), "XMPM": (100, 0.15, 20),
+    "XMPDC": (140, 0.25, 28), "XMPC": (140, 0.25, 28),
     "XMBC": (1, 0.35, 1), "XMBS": (0.42, 4, 1),
-    "XMND": (160, 2, 16), "XMNM": (160, 2, 16),
+    "XMND": (20, 1, 4), "XMNM": (70, 1, 14),
     "XMPB": (28, 0.35, 4), "XMK": (0.42, 8, 1),
 }
 RESET_DRIVER = {"XMRP": (1, 0.15, 1), "XMRN": (0.5, 0.15, 1)}
 
 # degeneration resistor: res_high_po segments between two dummies
-SEGMENTS = 2
-SEGMENT_LENGTH = 0.68
+SEGMENTS = 4
+SEGMENT_LENGTH = 2.09
 SEGMENT_WIDTH = 1.41
 SEGMENT_GAP = 0.6
 HEAD = 2.16

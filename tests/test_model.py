@@ -136,3 +136,10 @@ def test_unfitted_ring_prints_missed_figures(capsys):
     printed = capsys.readouterr().out
     assert "f_high_ghz = 0\n" in printed
     assert "error_pct = 100\n" in printed
+
+
+def test_vtoi_fit_refuses_a_law_that_follows_no_mos():
+    print("fitting a current that doubles every 10 mV")
+    vctrl = numpy.array(model.FIT_VCTRL)
+    with pytest.raises(ValueError):
+        model.fit_vtoi(vctrl, 1e-6 * 2 ** ((vctrl - 0.6) / 0.01), UT)

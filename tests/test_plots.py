@@ -13,7 +13,8 @@ def test_model_curve_in_ghz_at_1v8(tmp_path):
         "law 0.9000 1.800 7.800000e+08\nlaw 0.9000 1.700 7.700000e+08\nclock 0.9 1.8 7.8e8\nlaw 0.9050 1.800 7.900000e+08\n")
     (tmp_path / "command.log").write_text(
         "core at vctrl 0.65 V, vdd 1.80 V: 0.2733 GHz, mirror 66.29 uA\n"
-        "core at vctrl 1.15 V, vdd 1.70 V: 1.2700 GHz, mirror 416.00 uA\n")
+        "core at vctrl 1.15 V, vdd 1.70 V: 1.2700 GHz, mirror 416.00 uA\n"
+        "core at vctrl 0.60 V, vdd 1.80 V: 0.0000 GHz, mirror 40.05 uA\n")
     law, core = plots.model_curve(tmp_path)
     assert law == [(0.9, 0.78), (0.905, 0.79)]
     assert core == [(0.65, 0.2733)]

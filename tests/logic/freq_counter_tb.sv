@@ -7,7 +7,7 @@ module freq_counter_tb;
   localparam real GATE_NS = 400.0;
   localparam real VDD = 1.8;
   localparam real NOMINAL_HZ = 1.0e9;
-  localparam real VCTRL_LIMIT = 5.0;
+  localparam real VCTRL_LIMIT = 20.0;
   localparam int SEARCH_STEPS = 60;
   localparam int FRAME_LIMIT = 80;
 

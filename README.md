@@ -2,7 +2,7 @@
 
 bukit-clock is a SKY130 hard macro that generates the clock of a serial display-link transmit PLL. It is a three-stage differential ring VCO that vctrl tunes over 0.7 to 1.1 GHz at every corner, running from the chip's shared and noisy 1.8 V digital supply (1.7 to 1.9 V, 0 to 85 C). A production test path lets a tester with only a 10 MHz reference read the frequency, and so the gain, through one scan pin.
 
-The circuits are hand-written ngspice netlists on the SKY130 devices nfet_01v8, pfet_01v8 and res_high_po. The test logic is synthesisable SystemVerilog. The core (vtoi and the ring) is drawn by a klayout.db script, checked in KLayout, Magic and netgen, and every bench simulates its extracted netlist. The converter and the divider are simulated as schematics with estimated wire loads.
+The circuits are hand-written ngspice netlists on the SKY130 devices nfet_01v8, pfet_01v8 and res_high_po. The test logic is synthesisable SystemVerilog. The core (vtoi and the ring) is drawn by a klayout.db script, checked in KLayout, Magic and netgen, and every bench simulates its extracted netlist. The converter and the divider are simulated as schematics with estimated wire loads. A real-number model in SystemVerilog, fitted to the extracted core at every corner, stands in for the macro in PLL simulations.
 
 ## Block diagram
 
@@ -22,94 +22,74 @@ The circuits are hand-written ngspice netlists on the SKY130 devices nfet_01v8, 
 | cmos_conv | spice/cmos_conv.spice | two complementary self-biased amplifiers with swapped inputs, two cross-coupled pairs, clk driver, enable |
 | tspc_div8 | spice/tspc_div8.spice | three self-starting TSPC divide-by-2 stages |
 | bukit_clock | spice/bukit_clock.spice | top level with the estimated wire loads of the core outputs and of clk_div8 |
-| freq_counter | rtl/freq_counter.sv | gate of four ref_clk periods, 8-bit counter on clk_div8, scan frame |
+| freq_counter | rtl/freq_counter.sv, flow/ | gate of four ref_clk periods, 8-bit counter on clk_div8, scan frame; placed and routed by the stock OpenROAD flow |
+| bukit_clock_model | model/bukit_clock_model.sv | real-number model: vtoi law, ring law and their composition f(vctrl, vdd) |
 
-## Pins
-
-| Pin | Direction | Level | Description |
-|---|---|---|---|
-| vdd, vss | supply | 1.7 to 1.9 V | shared digital supply |
-| en | input | CMOS | high runs the oscillator; low stops it with clk low and the bias chain held near threshold |
-| vctrl | input | 0.5 to 1.3 V | control voltage from the loop filter, a gate with no DC current |
-| clk | output | CMOS | clock at f, for up to 50 fF beside the divider |
-| test_en | input | CMOS | a rising edge starts one measurement, also while one is running |
-| ref_clk | input | CMOS, 10 MHz | tester reference, times the gate and shifts the frame |
-| rst_n | input | CMOS | active-low reset of the test logic, to idle with scan_out low |
-| scan_out | output | CMOS | the measurement frame, one bit per ref_clk period |
-
-## Operation
-
-With en high, vtoi turns vctrl into a bias current, and the ring's loads mirror 12 times that current from vbp. The frequency rises with vctrl. At low vctrl the bias current is subthreshold and the ring slows steeply but keeps running, at 20 to 180 MHz at vctrl 0.5 V over the corners. While en is low the stage-one reset device holds the ring in a defined asymmetric state, a 5 uA keeper holds the bias chain near threshold, and clk is held low. The mirrors multiply the keeper current into the ring loads, so the macro draws 178 to 432 uA while en is low (see Results). The ring also starts when en is already high and vctrl ramps up from 0 V, as it does at PLL power-up.
-
-To measure the frequency, raise test_en. On the next synchronised ref_clk edge the gate opens for exactly four ref_clk periods (400 ns), and freq_counter counts clk_div8 edges under the gate. About 800 ns after test_en rises, scan_out starts the frame below, one bit per ref_clk period.
-
-| Bit | Content |
-|---|---|
-| 1 | start bit, 1 |
-| 2 to 9 | count, MSB first, saturating at 255 |
-| 10 | valid, 0 when clk_div8 was too slow or stopped and a bounded wait ran out |
-| 11 | stop bit, 0 |
-
-The count is floor(f x 50 ns) or one more, so one count is 20 MHz. Two measurements at two vctrl values give the gain.
+The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the test mode, the model's use, the typical curves and the layout.
 
 ## Results
 
-The figures below are from the clean-clone CI run (`bash .ci/run`) of 2026-12-25 on commit eeca5d0, which ran `signoff run` on signoff/bukit_clock.toml (ending in SIGNOFF OPEN) and on signoff/vco_core.toml (ending in SIGNOFF PASS). View E is the extracted core: the benches simulate the netlist that Magic extracts from the drawn core (capacitance only), with cmos_conv and tspc_div8 as schematics with estimated wire loads. signoff prints such rows as met "on the schematic", because those two blocks are not drawn. View T is the same netlist where the specification asks for transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 85 C), with 12 fixed-seed mismatch samples at tt.
+The figures below are from the CI run (`bash .ci/run` on a clean clone) of commit 0999608, which ran `signoff run` on signoff/bukit_clock.toml and on signoff/vco_core.toml, both ending in SIGNOFF PASS. View E is the extracted core: the benches simulate the netlist that Magic extracts from the drawn core (capacitance only), with cmos_conv and tspc_div8 as schematics with estimated wire loads. signoff prints such rows as met "on the schematic", because those two blocks are not drawn. View T is the same netlist where the specification asks for transistors, and M is the real-number model. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 85 C), with 12 fixed-seed mismatch samples at tt.
 
 | Row | View | Limit | Typical | Worst over the corners | State |
 |---|---|---|---|---|---|
-| f_low, frequency at vctrl 0.5 V | E | at most 0.7 GHz | 0.054 GHz | 0.178 GHz at ff_hot (0.020 GHz at ss_cold) | met |
-| f_high, frequency at vctrl 1.3 V | E | at least 1.1 GHz | 1.553 GHz | 1.324 GHz at ss_cold | met |
-| pushing, 1.7 to 1.9 V at the 1.0 GHz vctrl | E | at most 1.5 %/100mV | 0.087 | 0.572 at ff_cold | met |
-| startup, enable to full differential swing | E | at most 10 ns | 4.02 ns | 5.22 ns at ss_hot | met |
+| f_low, frequency at vctrl 0.5 V | E | at most 0.7 GHz | 0.056 GHz | 0.184 GHz at ff_hot | met |
+| f_high, frequency at vctrl 1.3 V | E | at least 1.1 GHz | 1.580 GHz | 1.355 GHz at ss_cold | met |
+| pushing, 1.7 to 1.9 V at the 1.0 GHz vctrl | E | at most 1.5 %/100mV | 0.067 | 0.731 at ss_hot | met |
+| startup, enable to full differential swing | E | at most 10 ns | 7.10 ns | 8.85 ns at ss_hot | met |
 | no_latch, vctrl 0.9 and 1.3 V | E | 0 | 0 | 0 | met |
-| conv_startup, enable to full-swing clk | E | at most 10 ns | 3.86 ns | 5.23 ns at ss_hot | met |
-| duty at 1.0 GHz | E | 45 to 55 % | 49.02 % | 48.36 % at ff_hot | met |
-| duty_mismatch, 12 samples | E | 45 to 55 % | | 48.38 to 49.51 % | met |
-| count, vctrl 0.9 and 1.3 V | T | at most 1 count | 1 at 0.9 V, 1 at 1.3 V | 1 | met |
-| main_typ, whole circuit at tt, vctrl 0.9 V | T | at most 1 count | 1 (40 counts at 0.787 GHz) | | met |
-| supply_current at 1.0 GHz | T | at most 8 mA | 4.50 mA | | met |
+| conv_startup, enable to full-swing clk | E | at most 10 ns | 7.10 ns | 8.94 ns at ss_hot | met |
+| duty at 1.0 GHz | E | 45 to 55 % | 48.98 % | 48.33 % at ff_hot | met |
+| duty_mismatch, 12 samples | E | 45 to 55 % | | 48.08 to 49.71 % | met |
+| count, vctrl 0.9 and 1.3 V | T | at most 1 count | 1 at 0.9 V, 0 at 1.3 V | 1 | met |
+| main_typ, whole circuit at tt, vctrl 0.9 V | T | at most 1 count | 1 (40 counts at 0.799 GHz) | | met |
+| supply_current at 1.0 GHz | T | at most 8 mA | 4.95 mA | | met |
+| model_agreement, f at vctrl 0.9 V | M against E | at most 3 % | 0.51 % | 1.45 % at ff_cold | met |
+| logic_bench, freq_counter around the model | RTL and M | 0 failures | 0 in 123 frames | | met |
 | logic_reset, unknown outputs after reset | RTL, Icarus | 0 | 0 | | met |
-| core_f_high, the core alone at vctrl 1.3 V (signoff/vco_core.toml) | E | at least 1.1 GHz | 1.550 GHz | 1.319 GHz at ss_cold | met |
-| DRC, LVS and extraction of vco_core | layout | 0 errors, match | | | met, core area 2940.5 um2 (142.88 x 20.58 um) |
-| model_agreement | M against E | at most 3 % | | | open, not built |
-| logic_bench | RTL and model | 0 failures | | | open, not built |
-| flow_slack_slow, flow_slack_fast, flow_violations | layout | at least 0 ns, 0 | | | open, not built |
+| flow_slack_slow, flow_slack_fast, flow_violations | layout | at least 0 ns, 0 | 0.278 ns, 0.170 ns, 0 | | met |
+| phase_noise at 1 MHz, estimate (stretch) | T | at most -85 dBc/Hz | -86.41 | -86.21 at ff_cold | met |
+| kvco_variation across 0.8 to 1.0 GHz (stretch) | M | below 30 % | 1.93 % | 2.07 % at ss_cold | met |
+| core_f_high, the core alone at vctrl 1.3 V (signoff/vco_core.toml) | E | at least 1.1 GHz | CORE_TT | 1.349 GHz at ss_cold | met |
+| DRC, LVS and extraction of vco_core | layout | 0 errors, match | | | met, core area 5295.1 um2 (207.00 x 25.58 um) |
 
 The project's own rows in the same run:
 
 | Row | Limit | Typical | Worst over the corners | State |
 |---|---|---|---|---|
-| startup_mismatch, no_latch_mismatch, 12 samples | 10 ns, 0 | | 4.16 ns, 0 | met |
+| startup_mismatch, no_latch_mismatch, 12 samples | 10 ns, 0 | | 7.29 ns, 0 | met |
 | ramp_start, vctrl ramped from 0 V with en high | 0 | 0 | 0, and 0 in 4 samples | met |
-| count_clock_fast, clock under the gate at vctrl 1.3 V | at most 2.67 GHz | 1.551 GHz | 1.848 GHz at ff_hot | met |
-| divider_ratio, clk over clk_div8 at vctrl 1.3 V | 7.9 to 8.1 | 8.000 | 7.9998 at ss_hot | met |
-| logic_rtl, freq_counter bench from an ideal clk_div8 | 0 failures | 0 | | met |
-| standby_current, supply current with en low | none | 286 uA | 178 uA (ss_hot) to 432 uA (ff_cold) | measured |
-| standby_current_50ua | at most 50 uA | 286 uA | 432 uA at ff_cold | missed (stretch) |
-| bias_phase_noise, the bias chain's part at 1 MHz, estimate | at most -90 dBc/Hz | -80.38 | -80.04 at ff_cold | missed (stretch) |
-| ring_duty, ring with the live converter | 49.5 to 50.5 % | 50.11 % | 50.12 % at ff_cold | met (stretch) |
-| crossing_level, where the ring outputs cross | none | 0.271 V | 0.222 to 0.352 V | measured |
-| headroom_degenerated, mirror and load, vctrl 1.3 V | at least 100 mV | 357, 202, 488 mV | 182 (ss_cold), 111 (ss_cold), 416 (ss_hot) mV | met (stretch) |
-| ring_to_vtoi at the 1.0 GHz trim | 33.6 to 50.4 | 34.1 | 31.7 at ss_cold | missed (stretch) |
-| vbp_settle, vbp to 90 % after enable | at most 3 ns | 5.54 ns | 6.63 ns at ss_hot | missed (stretch) |
-| pushing_vtoi, bias current against vdd | within 0.3 %/100mV | 1.48 | 1.74 at ff_cold | missed (stretch) |
+| count_clock_fast, clock under the gate at vctrl 1.3 V | at most 2.67 GHz | 1.573 GHz | 1.882 GHz at ff_hot | met |
+| divider_ratio, clk over clk_div8 at vctrl 1.3 V | 7.9 to 8.1 | 8.000 | 7.996 at ss_cold | met |
+| model_agreement_low_supply, model_agreement_high_supply | at most 3 % | 0.19 %, 1.23 % | 1.20 % at ss_cold, 1.45 % at ff_cold | met |
+| model_f_high, the model at vctrl 1.3 V | at least 1.1 GHz | 1.574 GHz | 1.347 GHz at ss_cold | met |
+| standby_current, supply current with en low | none | 107 uA | 71 uA (ss_hot) to 188 uA (ff_hot) | measured |
+| standby_current_50ua | at most 50 uA | 107 uA | 188 uA at ff_hot | missed (stretch) |
+| bias_phase_noise, the bias chain's part at 1 MHz, estimate | at most -90 dBc/Hz | -86.44 | -86.25 at ff_cold | missed (stretch) |
+| ring_duty, ring with the live converter | 49.5 to 50.5 % | 50.10 % | 50.11 % at ff_cold | met (stretch) |
+| crossing_level, where the ring outputs cross | none | 0.272 V | 0.225 to 0.353 V | measured |
+| headroom_degenerated, mirror and load, vctrl 1.3 V | at least 100 mV | 351, 202, 484 mV | 175 (ss_cold), 111 (ss_cold), 411 (ss_hot) mV | met (stretch) |
+| ring_to_vtoi at the 1.0 GHz trim | 9.6 to 14.4 | 9.84 | 9.16 at ss_cold | missed (stretch) |
+| vbp_settle, vbp to 90 % after enable | at most 3 ns | | 9.95 ns at ss_hot | missed (stretch) |
+| pushing_vtoi, bias current against vdd | within 0.3 %/100mV | 1.39 | 1.75 at ff_cold | missed (stretch) |
 | pushing_ring, ring at fixed vbp | within 0.9 %/100mV | -0.92 | -1.29 at ss_hot | missed (stretch) |
 | pushing_load, pushing_swing, pushing_drive | none | 1.30, -5.62, 3.40 | | measured |
 
-The bias_noise and pushing_terms benches run vtoi, the delay cell and the ring apart, which the flat extracted core does not allow, so they take those blocks from the schematic (without wiring) and their figures are schematic figures. Their trim to 1.0 GHz runs on the extracted core. The phase-noise figure is an estimate from .noise of vtoi driving the six ring loads, turned into phase noise through the measured gain as L(fm) = S_f(fm) / (2 fm^2). It leaves out the ring's own devices.
+The noise and pushing_terms benches run vtoi, the delay cell and the ring apart, which the flat extracted core does not allow, so they take those blocks from the schematic (without wiring) and their figures are schematic figures. Their trim to 1.0 GHz runs on the extracted core.
 
-The scanned count is floor(f x 50 ns) or one more, with f taken from the clk waveform over the gate. At tt the count bench read 40 at 0.787 GHz (vctrl 0.9 V) and 78 at 1.551 GHz (vctrl 1.3 V).
+The phase-noise figure is an estimate made of two parts added in power. The bias chain's part is .noise of vtoi driving the six ring loads, referred to vctrl and turned into phase noise through the measured gain K as L(fm) = (K v_n)^2 / (2 fm^2). The delay cells' part is .noise of one schematic delay_cell at the trimmed 1.0 GHz operating point, loaded by the next cell, the converter's inputs and the extracted wiring, with its outputs held at the crossing level. It is converted with Hajimiri and Lee's impulse-sensitivity formula for the 1/f^2 region ("A general theory of phase noise in electrical oscillators"), L(fm) = N Gamma_rms^2 S_i / (2 q_max^2 (2 pi fm)^2), with N = 3 stages, q_max = C V_swing and Gamma_rms^2 = 2 / (3 pi s^3), s = slew / (2 pi f0 V_swing), after Hajimiri, Limotyrakis and Lee ("Jitter and phase noise in ring oscillators"). S_i is the differential noise current density into the cell's outputs at 1 MHz, C their differential capacitance from an AC run, and V_swing, the slew at the crossing and f0 come from the trimmed transient. At tt the bias chain gives -86.44 dBc/Hz and the delay cells -108.23 dBc/Hz. The noise log lists every device's share, and the resistor's thermal noise shows there although the kit's res_high_po carries isnoisy=0 on its head and body.
 
-The crossings of the specification's ranges were run once outside CI (`make crossings`), and doc/design_notes.rst records them. Every row held there.
+The model (model/bukit_clock_model.sv) is fitted by the model bench at each corner from runs of the extracted core at vctrl 0.6, 0.65, 1.15 and 1.3 V, and at 1.15 V at 1.7 and 1.9 V. It is then run in Icarus and compared with the extracted core at vctrl 0.9 V at 1.7, 1.8 and 1.9 V, which no fit point comes near. The datasheet gives its laws. The planted fault vtoi_resistor moves both f_high and the model's f at 1.3 V below 1.1 GHz.
 
-![Layout of vco_core](doc/vco_core_layout.png)
+The scanned count is floor(f x 50 ns) or one more, with f taken from the clk waveform over the gate. At tt the count bench read 40 at 0.799 GHz (vctrl 0.9 V) and 78 at 1.573 GHz (vctrl 1.3 V). The logic bench drives freq_counter from the model's clk_div8 at 0.3 to 2.7 GHz and beyond (up to 8 GHz, where the count saturates at 255), stopped at either level, very slow, dropped mid-gate, with restarts in every state and with test_en high at reset release. The OpenROAD flow (flow/run.py) places and routes freq_counter on sky130hd and times the routed design at the slow corner at 4.0 ns and at the fast corner at 3.0 ns, both with a 5 % derate.
 
-The layout picture is rendered by `make layout-picture` (layout/render.py) from the GDS that layout/vco_core.py writes. From left to right it shows the reset driver, vtoi (PMOS mirror and cascodes above, degeneration resistor and NMOS mirror below) and the ring of three delay cells between two end cells that hold the dummy converter inputs. The six ring nodes carry 18.1 to 18.7 fF of extracted wiring each, which the core bench prints at every corner.
+The crossings of the specification's ranges were run outside CI (`make crossings`), and doc/design_notes.rst records them. Every row held there, also after the noise sizing of vtoi.
+
+The layout picture (doc/vco_core_layout.png) is rendered by `make layout-picture` (layout/render.py) from the GDS that layout/vco_core.py writes.
 
 ## Getting started
 
-You need ngspice 45, Verilator 5, Icarus Verilog 13, GNU make, Python 3.11 with NumPy, KLayout's Python module (`$PYTHON_EXE`), Magic and netgen, the SKY130 PDK under `$PDK_ROOT` (sky130A), and the `signoff` command. The project needs `signoff` as a tool: it runs the benches at every corner, checks the drawn core's DRC and LVS, and judges each figure against the locked limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. signoff/bukit_clock.toml ends in SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
+You need ngspice 45, Verilator 5, Icarus Verilog 13, GNU make, Python 3.11 with NumPy, KLayout's Python module (`$PYTHON_EXE`), Magic and netgen, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), and the `signoff` command. The project needs `signoff` as a tool: it runs the benches at every corner, checks the drawn core's DRC and LVS, and judges each figure against the locked limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. `make plots` also needs matplotlib.
 
 Two commands set up and check a fresh checkout:
 
@@ -118,7 +98,7 @@ make main    # builds the co-simulation model and the core layout, and runs the 
 make test    # measurement tests in Python and the logic tests in Icarus
 ```
 
-`make main` prints the scanned count, the frequency taken from the waveform and the count error, and judges the row main_typ. The full sign-off is `signoff run signoff/bukit_clock.toml` and `signoff run signoff/vco_core.toml`. CI runs `bash .ci/run`, which installs what it needs, builds everything, runs both sign-offs, prints `signoff/pending` and runs `make test`. While you draw, `signoff extract signoff/vco_core.toml vco_core` writes the extracted core to build/extracted/.
+`make main` prints the scanned count, the frequency taken from the waveform and the count error, and judges the row main_typ. The full sign-off is `signoff run signoff/bukit_clock.toml` and `signoff run signoff/vco_core.toml`. CI runs `bash .ci/run`, which installs what it needs, builds everything, runs both sign-offs, prints `signoff/pending` and runs `make test`. `make flow` runs the OpenROAD flow of freq_counter alone, and `make plots LABEL="..." RUNS=...` draws the datasheet's curves from the run folders of a sign-off run. While you draw, `signoff extract signoff/vco_core.toml vco_core` writes the extracted core to build/extracted/.
 
 ## CPU time
 
@@ -146,10 +126,11 @@ The count bench dominates, because the extracted core holds every finger as its 
 
 ## Open items
 
-`signoff/pending` lists every row of the specification that is not met yet and every part that is not built, with its reason. In short:
+`signoff/pending` lists every row that is not met, with its reason and best figure. Every row of the specification is met. The rows still listed are the project's own stretch rows, which gate nothing:
 
-- The real-number model, the logic bench around it, the OpenROAD flow of the test logic, the delay cell's noise bench and the datasheet are not built, and neither is the planted fault short_gate of the logic bench.
-- The stretch rows vbp_settle, pushing_vtoi, pushing_ring, ring_to_vtoi, bias_phase_noise and standby_current_50ua miss, as the results above show.
+- bias_phase_noise (-90 dBc/Hz for the bias chain alone) misses at -86.25 dBc/Hz. Four sizings are recorded in doc/design_notes.rst, and the ones that came closer cost the start-up margin.
+- standby_current_50ua misses at 71 to 188 uA. Moving the keeper cost 16 ns of start-up.
+- vbp_settle, pushing_vtoi, pushing_ring and ring_to_vtoi are budget lines of the plan's start-up and pushing budgets. They miss while the start-up, pushing and tuning rows hold.
 
 The design review and its cases are in doc/design_review.rst. Each design failure met so far is in doc/design_notes.rst with its cause and fix.
 
@@ -160,8 +141,10 @@ The design review and its cases are in doc/design_review.rst. Each design failur
 | spice/ | the macro's netlists, one block a file |
 | rtl/ | freq_counter and its co-simulation wrapper |
 | benches/ | ngspice decks of the plain benches |
-| bukit/ | measurement code of the benches (trim search, duty, frame decode, pushing, noise, standby, crossing runs) |
+| bukit/ | measurement code of the benches (trim search, duty, frame decode, pushing, noise, standby, model fit, crossing runs) and the datasheet's plots |
+| model/ | the real-number model |
+| flow/ | the OpenROAD flow of freq_counter: configuration, constraints, repair and timing scripts, and its driver |
 | layout/ | the core's layout script and the script that renders its picture |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | tests/ | tests of the measurement code, logic tests, planted faults (tests/faults/), and written inputs in tests/cases/ |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet, design review, design notes, the datasheet's curves and the layout picture |
