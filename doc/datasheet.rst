@@ -78,7 +78,7 @@ Operating conditions
 Operation
 ---------
 
-With en high, vtoi turns vctrl into a bias current through a source-degenerated NMOS on a res_high_po resistor, and a cascoded PMOS mirror, an NMOS mirror and the vbp diode hand it to the PMOS loads of the ring, which mirror it 42 times. The frequency rises with vctrl and the gain is about 1.8 GHz/V near 1.0 GHz. Below about 0.6 V the bias current is subthreshold, and the ring slows steeply but keeps running.
+With en high, vtoi turns vctrl into a bias current through a source-degenerated NMOS on a res_high_po resistor, and a cascoded PMOS mirror, an NMOS mirror and the vbp diode hand it to the PMOS loads of the ring, which mirror it 42 times. The frequency rises with vctrl, and the gain at 1.0 GHz is 1.96 GHz/V at tt (1.68 to 2.35 GHz/V over the corners). Below about 0.6 V the bias current is subthreshold, and the ring slows steeply but keeps running.
 
 When en falls, clk is held low, a reset device holds the ring in a defined state, and a keeper holds the bias chain near threshold, so that the ring starts within a few nanoseconds of the next rising en. The ring also starts when en is already high and vctrl ramps up from 0 V, as it does at PLL power-up.
 
@@ -105,7 +105,7 @@ To read f, raise test_en. On the next synchronised ref_clk edge freq_counter ope
 
 The count is floor(f x 50 ns) or one more, so f = count x 20 MHz within one count (20 MHz). A frame with valid low holds no usable count. A new rising edge of test_en restarts the measurement in any state. rst_n returns freq_counter to idle with scan_out low.
 
-To read the gain, measure f at two vctrl values and divide the difference of the frequencies by the difference of the voltages. Each reading can be one count off, so the gain carries up to 40 MHz divided by the vctrl step. With vctrl at 0.8 and 1.2 V this is 0.1 GHz/V, about 6 % of the gain at tt. A wider step gives a smaller error but spans more of the gain's own variation.
+To read the gain, measure f at two vctrl values and divide the difference of the frequencies by the difference of the voltages. Each reading can be one count off, so the gain carries up to 40 MHz divided by the vctrl step. With vctrl at 0.8 and 1.2 V this is 0.1 GHz/V, about 5 % of the gain at tt. A wider step gives a smaller error but spans more of the gain's own variation.
 
 Real-number model
 -----------------
@@ -116,12 +116,12 @@ The model follows three laws. The bias current is that of an EKV NMOS under sour
 
 The parameters default to the fit at tt. The model bench fits them at each corner from runs of the extracted core, at vctrl 0.6, 0.65, 1.15 and 1.3 V at 1.8 V and at 1.15 V at 1.7 and 1.9 V, and prints them as ``fitted NAME = value`` lines in its log (build/signoff/bukit_clock/spec/model/CORNER/command.log after a sign-off run). To simulate another corner, override the parameters with those values. I_SPEC is held at 240 uA in the fit, and the fit points of the ring law start at 0.65 V. The model is compared with the extracted core at vctrl 0.9 V, which no fit point comes near, so that comparison is a prediction.
 
-The model is checked between vctrl 0.4 and 1.4 V and vdd 1.7 and 1.9 V. Outside that range it extrapolates its laws, and it is then a clock source only.
+The model bench sweeps the model's law from vctrl 0.4 to 1.4 V, and compares it with the core at 0.9 V and at 1.7, 1.8 and 1.9 V. Outside vctrl 0.5 to 1.3 V and vdd 1.7 to 1.9 V the model extrapolates its laws, and it is then a clock source only.
 
 Performance
 -----------
 
-The figures below are from the CI run (``bash .ci/run`` on a clean clone) of commit 0999608, which ran ``signoff run`` on signoff/bukit_clock.toml and signoff/vco_core.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 85 C), and the mismatch run has 12 fixed-seed samples at tt.
+The figures below are from the CI run (``bash .ci/run`` on a clean clone) of commit ba4663f, which ran ``signoff run`` on signoff/bukit_clock.toml and signoff/vco_core.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 85 C), and the mismatch run has 12 fixed-seed samples at tt.
 
 The view says what was simulated. E is the extracted core: Magic's capacitance-only extraction of the drawn vco_core, with cmos_conv and tspc_div8 as schematics with estimated wire loads. T is the same netlist where the specification asks for transistors. M is the real-number model. RTL is freq_counter in Icarus, and layout is freq_counter routed by the stock OpenROAD flow.
 
@@ -136,23 +136,23 @@ The view says what was simulated. E is the extracted core: Magic's capacitance-o
    * - f at vctrl 0.5 V (f_low)
      - E
      - at most 0.7 GHz
-     - 0.056 GHz
-     - 0.184 GHz (ff_hot)
+     - 0.054 GHz
+     - 0.178 GHz (ff_hot)
    * - f at vctrl 1.3 V (f_high)
      - E
      - at least 1.1 GHz
-     - 1.580 GHz
-     - 1.355 GHz (ss_cold)
+     - 1.553 GHz
+     - 1.324 GHz (ss_cold)
    * - Supply pushing, 1.7 to 1.9 V, at the vctrl of 1.0 GHz
      - E
      - at most 1.5 %/100mV
-     - 0.067 %/100mV
-     - 0.731 %/100mV (ss_hot)
+     - 0.083 %/100mV
+     - 0.570 %/100mV (ff_cold)
    * - Enable to full differential swing, vctrl 0.9 V
      - E
      - at most 10 ns
-     - 7.10 ns
-     - 8.85 ns (ss_hot), 6.99 to 7.29 ns over the mismatch run
+     - 4.02 ns
+     - 5.22 ns (ss_hot), 3.90 to 4.16 ns over the mismatch run
    * - Latched or stopped ring after enable, vctrl 0.9 and 1.3 V
      - E
      - none
@@ -161,48 +161,48 @@ The view says what was simulated. E is the extracted core: Magic's capacitance-o
    * - Enable to full-swing clk, vctrl 0.9 V
      - E
      - at most 10 ns
-     - 7.10 ns
-     - 8.94 ns (ss_hot)
+     - 3.86 ns
+     - 5.23 ns (ss_hot)
    * - clk duty cycle at 1.0 GHz
      - E
      - 45 to 55 %
-     - 48.98 %
-     - 48.33 % (ff_hot), 48.08 to 49.71 % over the mismatch run
+     - 48.99 %
+     - 48.32 % (ff_hot), 48.35 to 49.48 % over the mismatch run
    * - Scanned count against floor(f x 50 ns), vctrl 0.9 and 1.3 V
      - T
      - within 1 count
-     - 1 (40 at 0.799 GHz), 0 (78 at 1.573 GHz)
+     - 1 (40 at 0.787 GHz), 1 (78 at 1.551 GHz)
      - 1
    * - Supply current at 1.0 GHz, 1.8 V, 27 C, with converter and divider
      - T
      - at most 8 mA
-     - 4.95 mA
+     - 4.51 mA
      -
    * - Model against the extracted core, f at vctrl 0.9 V and the corner's supply
      - M against E
      - within 3 %
-     - 0.51 %
-     - 1.45 % (ff_cold)
+     - 0.63 %
+     - 1.28 % (ff_cold)
    * - Model against the extracted core at 1.7 V and at 1.9 V
      - M against E
      - within 3 %
-     - 0.19 %, 1.23 %
-     - 1.20 % (ss_cold), 1.45 % (ff_cold)
+     - 0.02 %, 1.25 %
+     - 0.76 % (ss_cold), 1.28 % (ff_cold)
    * - Phase noise at 1 MHz offset, an estimate
      - T
      - at most -85 dBc/Hz (stretch)
-     - -86.41 dBc/Hz
-     - -86.21 dBc/Hz (ff_cold)
+     - -80.38 dBc/Hz
+     - -80.04 dBc/Hz (ff_cold), missed
    * - Gain variation across 0.8 to 1.0 GHz
      - M
      - below 30 % (stretch)
-     - 1.93 %
-     - 2.07 % (ss_cold)
+     - 2.01 %
+     - 2.09 % (ff_cold)
    * - Supply current with en low
      - T
      - none
-     - 107 uA
-     - 71 uA (ss_hot) to 188 uA (ff_hot)
+     - 286 uA
+     - 178 uA (ss_hot) to 432 uA (ff_cold)
    * - Test logic bench around the model
      - RTL and M
      - no failure
@@ -224,7 +224,7 @@ The view says what was simulated. E is the extracted core: Magic's capacitance-o
      - 0
      -
 
-The core (vtoi, the reset driver and the ring) is drawn in 207.00 x 25.58 um (5295.1 um2), with zero DRC errors in KLayout and Magic and an LVS match in netgen. The phase-noise figure is the sum in power of the bias chain's part (-86.44 dBc/Hz at tt) and the delay cells' part (-108.23 dBc/Hz at tt). The bias chain's part runs vtoi and the ring loads from the schematic, because the extracted core is flat, and its trim to 1.0 GHz runs on the extracted core. Supply noise is not included.
+The core (vtoi, the reset driver and the ring) is drawn in 142.88 x 20.58 um (2940.5 um2), with zero DRC errors in KLayout and Magic and an LVS match in netgen. The phase-noise figure is the sum in power of the bias chain's part (-80.39 dBc/Hz at tt) and the delay cells' part (-107.98 dBc/Hz at tt). The bias chain's part runs vtoi and the ring loads from the schematic, because the extracted core is flat, and its trim to 1.0 GHz runs on the extracted core. Supply noise is not included. The estimate misses the specification's stretch line of -85 dBc/Hz by about 5 dB. A bias chain sized for noise met it in a recorded run and was not kept (see the README's open items).
 
 Typical curves
 --------------
@@ -254,4 +254,4 @@ Each curve is drawn by ``make plots`` (bukit/plots.py) from the run folders of t
 Integration
 -----------
 
-Keep vctrl's source impedance low at high frequencies, because the gain is about 2 GHz/V and every millivolt of noise on vctrl moves f by about 2 MHz. The benches drive vctrl through 1 kOhm and en through 100 Ohm, and load clk with 50 fF. Raise en at least 10 ns before the PLL needs a clock. freq_counter is synthesised from rtl/freq_counter.sv with the constraints in flow/constraint.sdc, in which the first stages of the three synchronisers are the only exceptions.
+Keep the noise on vctrl low, because with a gain of about 2 GHz/V every millivolt on vctrl moves f by about 2 MHz. The benches drive vctrl through 1 kOhm and en through 100 Ohm, and load clk with 50 fF. Raise en at least 10 ns before the PLL needs a clock. freq_counter is synthesised from rtl/freq_counter.sv with the constraints in flow/constraint.sdc, in which the first stages of the three synchronisers are the only exceptions.

@@ -143,7 +143,7 @@ Resistor segments
    The noise sizing below lowers the resistor to two segments of 0.7 um. Two segments is the fewest allowed, and their heads alone are about 440 ohm, so the resistor sets the largest current that the first branch can take at the given tuning.
 
 Bias-chain phase noise
-   The ``bias_noise`` bench trims vctrl to 1.0 GHz at the corner's supply, measures df/dvctrl from two runs 25 mV either side, and runs .noise at 1 MHz on vtoi driving the six ring loads, whose drains are held at the ring's mid level. The loads' current noise from the bias devices alone is referred to vctrl and turned into phase noise through the measured gain. The ring's own devices are not counted. ngspice makes thermal noise in res_high_po although the kit sets ``isnoisy=0``, and the bench fails if the resistor or any device of vtoi shows none.
+   The ``bias_noise`` bench trims vctrl to 1.0 GHz at the corner's supply, measures df/dvctrl from two runs 25 mV either side, and runs .noise at 1 MHz on vtoi driving the six ring loads, whose drains are held at the ring's mid level. The loads' current noise from the bias devices alone is referred to vctrl and turned into phase noise through the measured gain. The ring's own devices are not counted. ngspice makes thermal noise in res_high_po although the kit sets ``isnoisy=0``, and the bench fails if the resistor or any device of vtoi shows none. This method now runs as the bias chain's part of the ``noise`` bench.
 
    On the first-cut sizing the bench gives -79.7 dBc/Hz at tt (gain 2.28 GHz/V, 64.4 nV per root hertz at vctrl). The NMOS mirror's 20/1 diode gives 60 % of the noise power, the 70/1 mirror 17 %, each PMOS mirror device 8 %, the vbp diode 3 % and the resistor 1.8 %. Thermal noise is about a third of the total, so more gate area alone cannot reach -90 dBc/Hz. The relative noise of each device falls with its current, so the current gain was moved into the PMOS mirror right after the low-current branch. The PMOS mirror's VSG is at the 0.93 V limit at ss_cold and vctrl 1.3 V already, and the NMOS mirror keeps only about 100 mV above VDSAT there, so neither can take more overdrive. Each attempt was run with ``signoff sim signoff/bukit_clock.toml bias_noise --corner tt`` (on a copy of the configuration) and kept the chain's total gain vctrl to load current, so f_high stayed in place.
 

@@ -29,61 +29,61 @@ The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the 
 
 ## Results
 
-The figures below are from the CI run (`bash .ci/run` on a clean clone) of commit 0999608, which ran `signoff run` on signoff/bukit_clock.toml and on signoff/vco_core.toml, both ending in SIGNOFF PASS. View E is the extracted core: the benches simulate the netlist that Magic extracts from the drawn core (capacitance only), with cmos_conv and tspc_div8 as schematics with estimated wire loads. signoff prints such rows as met "on the schematic", because those two blocks are not drawn. View T is the same netlist where the specification asks for transistors, and M is the real-number model. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 85 C), with 12 fixed-seed mismatch samples at tt.
+The figures below are from the CI run (`bash .ci/run` on a clean clone) of commit ba4663f, which ran `signoff run` on signoff/bukit_clock.toml and on signoff/vco_core.toml, both ending in SIGNOFF PASS. View E is the extracted core: the benches simulate the netlist that Magic extracts from the drawn core (capacitance only), with cmos_conv and tspc_div8 as schematics with estimated wire loads. signoff prints such rows as met "on the schematic", because those two blocks are not drawn. View T is the same netlist where the specification asks for transistors, and M is the real-number model. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 85 C), with 12 fixed-seed mismatch samples at tt.
 
 | Row | View | Limit | Typical | Worst over the corners | State |
 |---|---|---|---|---|---|
-| f_low, frequency at vctrl 0.5 V | E | at most 0.7 GHz | 0.056 GHz | 0.184 GHz at ff_hot | met |
-| f_high, frequency at vctrl 1.3 V | E | at least 1.1 GHz | 1.580 GHz | 1.355 GHz at ss_cold | met |
-| pushing, 1.7 to 1.9 V at the 1.0 GHz vctrl | E | at most 1.5 %/100mV | 0.067 | 0.731 at ss_hot | met |
-| startup, enable to full differential swing | E | at most 10 ns | 7.10 ns | 8.85 ns at ss_hot | met |
+| f_low, frequency at vctrl 0.5 V | E | at most 0.7 GHz | 0.054 GHz | 0.178 GHz at ff_hot | met |
+| f_high, frequency at vctrl 1.3 V | E | at least 1.1 GHz | 1.553 GHz | 1.324 GHz at ss_cold | met |
+| pushing, 1.7 to 1.9 V at the 1.0 GHz vctrl | E | at most 1.5 %/100mV | 0.083 | 0.570 at ff_cold | met |
+| startup, enable to full differential swing | E | at most 10 ns | 4.02 ns | 5.22 ns at ss_hot | met |
 | no_latch, vctrl 0.9 and 1.3 V | E | 0 | 0 | 0 | met |
-| conv_startup, enable to full-swing clk | E | at most 10 ns | 7.10 ns | 8.94 ns at ss_hot | met |
-| duty at 1.0 GHz | E | 45 to 55 % | 48.98 % | 48.33 % at ff_hot | met |
-| duty_mismatch, 12 samples | E | 45 to 55 % | | 48.08 to 49.71 % | met |
-| count, vctrl 0.9 and 1.3 V | T | at most 1 count | 1 at 0.9 V, 0 at 1.3 V | 1 | met |
-| main_typ, whole circuit at tt, vctrl 0.9 V | T | at most 1 count | 1 (40 counts at 0.799 GHz) | | met |
-| supply_current at 1.0 GHz | T | at most 8 mA | 4.95 mA | | met |
-| model_agreement, f at vctrl 0.9 V | M against E | at most 3 % | 0.51 % | 1.45 % at ff_cold | met |
+| conv_startup, enable to full-swing clk | E | at most 10 ns | 3.86 ns | 5.23 ns at ss_hot | met |
+| duty at 1.0 GHz | E | 45 to 55 % | 48.99 % | 48.32 % at ff_hot | met |
+| duty_mismatch, 12 samples | E | 45 to 55 % | | 48.35 to 49.48 % | met |
+| count, vctrl 0.9 and 1.3 V | T | at most 1 count | 1 at 0.9 V, 1 at 1.3 V | 1 | met |
+| main_typ, whole circuit at tt, vctrl 0.9 V | T | at most 1 count | 1 (40 counts at 0.787 GHz) | | met |
+| supply_current at 1.0 GHz | T | at most 8 mA | 4.51 mA | | met |
+| model_agreement, f at vctrl 0.9 V | M against E | at most 3 % | 0.63 % | 1.28 % at ff_cold | met |
 | logic_bench, freq_counter around the model | RTL and M | 0 failures | 0 in 123 frames | | met |
 | logic_reset, unknown outputs after reset | RTL, Icarus | 0 | 0 | | met |
 | flow_slack_slow, flow_slack_fast, flow_violations | layout | at least 0 ns, 0 | 0.278 ns, 0.170 ns, 0 | | met |
-| phase_noise at 1 MHz, estimate (stretch) | T | at most -85 dBc/Hz | -86.41 | -86.21 at ff_cold | met |
-| kvco_variation across 0.8 to 1.0 GHz (stretch) | M | below 30 % | 1.93 % | 2.07 % at ss_cold | met |
-| core_f_high, the core alone at vctrl 1.3 V (signoff/vco_core.toml) | E | at least 1.1 GHz | CORE_TT | 1.349 GHz at ss_cold | met |
-| DRC, LVS and extraction of vco_core | layout | 0 errors, match | | | met, core area 5295.1 um2 (207.00 x 25.58 um) |
+| phase_noise at 1 MHz, estimate (stretch) | T | at most -85 dBc/Hz | -80.38 | -80.04 at ff_cold | missed |
+| kvco_variation across 0.8 to 1.0 GHz (stretch) | M | below 30 % | 2.01 % | 2.09 % at ff_cold | met |
+| core_f_high, the core alone at vctrl 1.3 V (signoff/vco_core.toml) | E | at least 1.1 GHz | 1.550 GHz | 1.319 GHz at ss_cold | met |
+| DRC, LVS and extraction of vco_core | layout | 0 errors, match | | | met, core area 2940.5 um2 (142.88 x 20.58 um) |
 
 The project's own rows in the same run:
 
 | Row | Limit | Typical | Worst over the corners | State |
 |---|---|---|---|---|
-| startup_mismatch, no_latch_mismatch, 12 samples | 10 ns, 0 | | 7.29 ns, 0 | met |
+| startup_mismatch, no_latch_mismatch, 12 samples | 10 ns, 0 | | 4.16 ns, 0 | met |
 | ramp_start, vctrl ramped from 0 V with en high | 0 | 0 | 0, and 0 in 4 samples | met |
-| count_clock_fast, clock under the gate at vctrl 1.3 V | at most 2.67 GHz | 1.573 GHz | 1.882 GHz at ff_hot | met |
-| divider_ratio, clk over clk_div8 at vctrl 1.3 V | 7.9 to 8.1 | 8.000 | 7.996 at ss_cold | met |
-| model_agreement_low_supply, model_agreement_high_supply | at most 3 % | 0.19 %, 1.23 % | 1.20 % at ss_cold, 1.45 % at ff_cold | met |
-| model_f_high, the model at vctrl 1.3 V | at least 1.1 GHz | 1.574 GHz | 1.347 GHz at ss_cold | met |
-| standby_current, supply current with en low | none | 107 uA | 71 uA (ss_hot) to 188 uA (ff_hot) | measured |
-| standby_current_50ua | at most 50 uA | 107 uA | 188 uA at ff_hot | missed (stretch) |
-| bias_phase_noise, the bias chain's part at 1 MHz, estimate | at most -90 dBc/Hz | -86.44 | -86.25 at ff_cold | missed (stretch) |
-| ring_duty, ring with the live converter | 49.5 to 50.5 % | 50.10 % | 50.11 % at ff_cold | met (stretch) |
-| crossing_level, where the ring outputs cross | none | 0.272 V | 0.225 to 0.353 V | measured |
-| headroom_degenerated, mirror and load, vctrl 1.3 V | at least 100 mV | 351, 202, 484 mV | 175 (ss_cold), 111 (ss_cold), 411 (ss_hot) mV | met (stretch) |
-| ring_to_vtoi at the 1.0 GHz trim | 9.6 to 14.4 | 9.84 | 9.16 at ss_cold | missed (stretch) |
-| vbp_settle, vbp to 90 % after enable | at most 3 ns | | 9.95 ns at ss_hot | missed (stretch) |
-| pushing_vtoi, bias current against vdd | within 0.3 %/100mV | 1.39 | 1.75 at ff_cold | missed (stretch) |
+| count_clock_fast, clock under the gate at vctrl 1.3 V | at most 2.67 GHz | 1.551 GHz | 1.848 GHz at ff_hot | met |
+| divider_ratio, clk over clk_div8 at vctrl 1.3 V | 7.9 to 8.1 | 8.000 | 7.9998 at ss_hot | met |
+| model_agreement_low_supply, model_agreement_high_supply | at most 3 % | 0.02 %, 1.25 % | 0.76 % at ss_cold, 1.28 % at ff_cold | met |
+| model_f_high, the model at vctrl 1.3 V | at least 1.1 GHz | 1.551 GHz | 1.324 GHz at ss_cold | met |
+| standby_current, supply current with en low | none | 286 uA | 178 uA (ss_hot) to 432 uA (ff_cold) | measured |
+| standby_current_50ua | at most 50 uA | 286 uA | 432 uA at ff_cold | missed (stretch) |
+| bias_phase_noise, the bias chain's part at 1 MHz, estimate | at most -90 dBc/Hz | -80.39 | -80.05 at ff_cold | missed (stretch) |
+| ring_duty, ring with the live converter | 49.5 to 50.5 % | 50.11 % | 50.12 % at ff_cold | met (stretch) |
+| crossing_level, where the ring outputs cross | none | 0.273 V | 0.225 to 0.353 V | measured |
+| headroom_degenerated, mirror and load, vctrl 1.3 V | at least 100 mV | 357, 202, 488 mV | 182 (ss_cold), 111 (ss_cold), 416 (ss_hot) mV | met (stretch) |
+| ring_to_vtoi at the 1.0 GHz trim | 33.6 to 50.4 | 34.1 | 31.7 at ss_cold | missed (stretch) |
+| vbp_settle, vbp to 90 % after enable | at most 3 ns | 5.54 ns | 6.63 ns at ss_hot | missed (stretch) |
+| pushing_vtoi, bias current against vdd | within 0.3 %/100mV | 1.48 | 1.74 at ff_cold | missed (stretch) |
 | pushing_ring, ring at fixed vbp | within 0.9 %/100mV | -0.92 | -1.29 at ss_hot | missed (stretch) |
 | pushing_load, pushing_swing, pushing_drive | none | 1.30, -5.62, 3.40 | | measured |
 
 The noise and pushing_terms benches run vtoi, the delay cell and the ring apart, which the flat extracted core does not allow, so they take those blocks from the schematic (without wiring) and their figures are schematic figures. Their trim to 1.0 GHz runs on the extracted core.
 
-The phase-noise figure is an estimate made of two parts added in power. The bias chain's part is .noise of vtoi driving the six ring loads, referred to vctrl and turned into phase noise through the measured gain K as L(fm) = (K v_n)^2 / (2 fm^2). The delay cells' part is .noise of one schematic delay_cell at the trimmed 1.0 GHz operating point, loaded by the next cell, the converter's inputs and the extracted wiring, with its outputs held at the crossing level. It is converted with Hajimiri and Lee's impulse-sensitivity formula for the 1/f^2 region ("A general theory of phase noise in electrical oscillators"), L(fm) = N Gamma_rms^2 S_i / (2 q_max^2 (2 pi fm)^2), with N = 3 stages, q_max = C V_swing and Gamma_rms^2 = 2 / (3 pi s^3), s = slew / (2 pi f0 V_swing), after Hajimiri, Limotyrakis and Lee ("Jitter and phase noise in ring oscillators"). S_i is the differential noise current density into the cell's outputs at 1 MHz, C their differential capacitance from an AC run, and V_swing, the slew at the crossing and f0 come from the trimmed transient. At tt the bias chain gives -86.44 dBc/Hz and the delay cells -108.23 dBc/Hz. The noise log lists every device's share, and the resistor's thermal noise shows there although the kit's res_high_po carries isnoisy=0 on its head and body.
+The phase-noise figure is an estimate made of two parts added in power. The bias chain's part is .noise of vtoi driving the six ring loads, referred to vctrl and turned into phase noise through the measured gain K as L(fm) = (K v_n)^2 / (2 fm^2). The delay cells' part is .noise of one schematic delay_cell at the trimmed 1.0 GHz operating point, loaded by the next cell, the converter's inputs and the extracted wiring, with its outputs held at the crossing level. It is converted with Hajimiri and Lee's impulse-sensitivity formula for the 1/f^2 region ("A general theory of phase noise in electrical oscillators"), L(fm) = N Gamma_rms^2 S_i / (2 q_max^2 (2 pi fm)^2), with N = 3 stages, q_max = C V_swing and Gamma_rms^2 = 2 / (3 pi s^3), s = slew / (2 pi f0 V_swing), after Hajimiri, Limotyrakis and Lee ("Jitter and phase noise in ring oscillators"). S_i is the differential noise current density into the cell's outputs at 1 MHz, C their differential capacitance from an AC run, and V_swing, the slew at the crossing and f0 come from the trimmed transient. At tt the bias chain gives -80.39 dBc/Hz and the delay cells -107.98 dBc/Hz. The noise log lists every device's share, and the resistor's thermal noise shows there although the kit's res_high_po carries isnoisy=0 on its head and body.
 
 The model (model/bukit_clock_model.sv) is fitted by the model bench at each corner from runs of the extracted core at vctrl 0.6, 0.65, 1.15 and 1.3 V, and at 1.15 V at 1.7 and 1.9 V. It is then run in Icarus and compared with the extracted core at vctrl 0.9 V at 1.7, 1.8 and 1.9 V, which no fit point comes near. The datasheet gives its laws. The planted fault vtoi_resistor moves both f_high and the model's f at 1.3 V below 1.1 GHz.
 
-The scanned count is floor(f x 50 ns) or one more, with f taken from the clk waveform over the gate. At tt the count bench read 40 at 0.799 GHz (vctrl 0.9 V) and 78 at 1.573 GHz (vctrl 1.3 V). The logic bench drives freq_counter from the model's clk_div8 at 0.3 to 2.7 GHz and beyond (up to 8 GHz, where the count saturates at 255), stopped at either level, very slow, dropped mid-gate, with restarts in every state and with test_en high at reset release. The OpenROAD flow (flow/run.py) places and routes freq_counter on sky130hd and times the routed design at the slow corner at 4.0 ns and at the fast corner at 3.0 ns, both with a 5 % derate.
+The scanned count is floor(f x 50 ns) or one more, with f taken from the clk waveform over the gate. At tt the count bench read 40 at 0.787 GHz (vctrl 0.9 V) and 78 at 1.551 GHz (vctrl 1.3 V). The logic bench drives freq_counter from the model's clk_div8 at 0.3 to 2.7 GHz and beyond (up to 8 GHz, where the count saturates at 255), stopped at either level, very slow, dropped mid-gate, with restarts in every state and with test_en high at reset release. The OpenROAD flow (flow/run.py) places and routes freq_counter on sky130hd and times the routed design at the slow corner at 4.0 ns and at the fast corner at 3.0 ns, both with a 5 % derate.
 
-The crossings of the specification's ranges were run outside CI (`make crossings`), and doc/design_notes.rst records them. Every row held there, also after the noise sizing of vtoi.
+The crossings of the specification's ranges were run outside CI (`make crossings`), and doc/design_notes.rst records them. Every row held there, also with the noise sizing of vtoi that was tried and not kept.
 
 The layout picture (doc/vco_core_layout.png) is rendered by `make layout-picture` (layout/render.py) from the GDS that layout/vco_core.py writes.
 
@@ -102,34 +102,36 @@ make test    # measurement tests in Python and the logic tests in Icarus
 
 ## CPU time
 
-Each bench's CPU time is the sum of the analysis times that ngspice prints (`rusage time`) in the logs of its runs over all corners and samples, from the same CI run. The CI run took 25 minutes on 8 cores and 165 CPU minutes of user time in all, of which the analysis times in the table make up 143.
+Each bench's CPU time is the sum of the analysis times that ngspice prints (`rusage time`) in the logs of its runs over all corners and samples, from the CI run of ba4663f. That run took 22.4 minutes on 8 cores and 134.7 CPU minutes of user time in all, of which the analysis times in the table make up 119.4. The OpenROAD flow is not an ngspice run. Run alone with `/usr/bin/time` on 66858b8 it took 81 CPU seconds.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| tuning | vctrl 0.5 and 1.3 V at 5 corners | 1.8 |
-| startup | vctrl 0.9 and 1.3 V at 5 corners, and 12 samples at both | 14.4 |
-| ramp | 5 corners and 4 samples | 8.9 |
+| tuning | vctrl 0.5 and 1.3 V at 5 corners | 2.0 |
+| startup | vctrl 0.9 and 1.3 V at 5 corners, and 12 samples at both | 6.7 |
+| ramp | 5 corners and 4 samples | 4.1 |
 | headroom | 5 corners | 2.2 |
-| pushing | trim and five supplies at 5 corners | 16.3 |
-| pushing_terms | trim, three supplies at fixed vbp and a DC sweep, 5 corners | 7.3 |
-| duty | trim at 5 corners and 12 samples | 20.9 |
-| current | trim at tt | 1.4 |
-| bias_noise | trim, two gain runs and .noise, 5 corners | 9.9 |
-| standby | 5 corners | 0.6 |
+| pushing | trim and five supplies at 5 corners | 7.1 |
+| pushing_terms | trim, three supplies at fixed vbp and a DC sweep, 5 corners | 4.4 |
+| duty | trim at 5 corners and 12 samples | 9.4 |
+| current | trim at tt | 0.6 |
+| noise | trim, two gain runs and two .noise decks, 5 corners | 4.3 |
+| model | nine runs of the extracted core at 5 corners | 7.4 |
+| standby | 5 corners | 0.7 |
 | divider | 5 corners | 3.2 |
-| count | vctrl 0.9 and 1.3 V at 5 corners | 48.2 |
-| faults vtoi_resistor and reset_polarity | f_high and no_latch at 5 corners, on a patched copy | 6.2 |
-| core (signoff/vco_core.toml) | 5 corners | 1.6 |
-| reset, logic_rtl | Icarus, no corner | under 0.1 |
+| count | vctrl 0.9 and 1.3 V at 5 corners | 46.9 |
+| faults vtoi_resistor, vtoi_resistor_model, reset_polarity | f_high, model_f_high and no_latch at 5 corners, on a patched copy | 8.7 |
+| core (signoff/vco_core.toml) | 5 corners | 1.7 |
+| reset, logic, short_gate fault | Icarus, no corner | under 0.1 |
 
-The count bench dominates, because the extracted core holds every finger as its own device. The ring runs only from 280 to 760 ns around the 400 ns gate, and the step grows to 1 ns once it stops.
+The count bench dominates, because the extracted core holds every finger as its own device. The ring runs only from 280 to 760 ns around the 400 ns gate, and the step grows to 1 ns once it stops. The trim runs step at 5 ps and the model's runs at 10 ps (doc/design_notes.rst).
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its reason and best figure. Every row of the specification is met. The rows still listed are the project's own stretch rows, which gate nothing:
+`signoff/pending` lists every row that is not met, with its reason and best figure. Every binding row of the specification is met. The rows still listed are stretch rows, which gate nothing:
 
-- bias_phase_noise (-90 dBc/Hz for the bias chain alone) misses at -86.25 dBc/Hz. Four sizings are recorded in doc/design_notes.rst, and the ones that came closer cost the start-up margin.
-- standby_current_50ua misses at 71 to 188 uA. Moving the keeper cost 16 ns of start-up.
+- phase_noise (at most -85 dBc/Hz at 1 MHz, an estimate) misses at -80.04 dBc/Hz (ff_cold), because the bias chain sets it. A sizing with the whole bias current in vtoi's first branch and one-to-one mirrors met it at -86.21 dBc/Hz on the drawn core in the CI run of 0999608, with every binding row held, but its 312 vtoi fingers raised CI's CPU time to 221 minutes and the start-up at ss_hot to 8.85 ns. It is recorded in doc/design_notes.rst and was not kept. A vtoi floor plan with fewer, wider fingers could keep its noise at the first cut's device count, and is not drawn.
+- The project's own bias_phase_noise (-90 dBc/Hz for the bias chain alone) misses at -80.05 dBc/Hz. Four sizings are recorded, the best at -89.8 dBc/Hz on the schematic.
+- standby_current_50ua misses at 178 to 432 uA. Moving the keeper cost 16 ns of start-up.
 - vbp_settle, pushing_vtoi, pushing_ring and ring_to_vtoi are budget lines of the plan's start-up and pushing budgets. They miss while the start-up, pushing and tuning rows hold.
 
 The design review and its cases are in doc/design_review.rst. Each design failure met so far is in doc/design_notes.rst with its cause and fix.
