@@ -15,7 +15,7 @@ Xdut vdd vss en vctrl clk clk_div8 bukit_clock
 Cclk clk vss 50f
 
 .options method=gear
-* A 5 ps step moves f and duty at the 1.0 GHz trim by under 0.05 % against 2 ps
+* Stepped at 5 ps like the start-up bench, whose times at ss_hot did not move from 2 ps
 .tran 5p 50n
 
 .control
