@@ -14,9 +14,13 @@ STOP = 20e-9
 # the 1.0 GHz trim 0.03 points lower, in half the time.
 STEP = "5p"
 
+# The supply's source, in front of its series resistor. Benches that disturb the
+# supply put their sources in series here, between 0 and vdd_source.
+SUPPLY = "Vsupply vdd_source 0 {vdd}"
+
 CIRCUIT = """
 .param vctrl={vctrl} vdd={vdd}
-Vsupply vdd_source 0 {{vdd}}
+{supply}
 Rsupply vdd_source vdd 0.5
 Vground vss 0 0
 Vcontrol vctrl_source 0 {{vctrl}}
@@ -50,8 +54,9 @@ def ring_frequency(waves, start=SETTLE):
     return wave.frequency(waves["time"], difference, 0.0, start)
 
 
-def circuit(vctrl, vdd, stop, saved, step=STEP):
-    return CIRCUIT.format(vctrl=f"{vctrl:.6f}", vdd=f"{vdd:.4f}", step=step, stop=f"{stop * 1e9:g}n", saved=" ".join(saved))
+def circuit(vctrl, vdd, stop, saved, step=STEP, supply=SUPPLY):
+    return CIRCUIT.format(vctrl=f"{vctrl:.6f}", vdd=f"{vdd:.4f}", step=step, stop=f"{stop * 1e9:g}n", saved=" ".join(saved),
+                          supply=supply)
 
 
 def run(name, vctrl, vdd, stop=STOP):

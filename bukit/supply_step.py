@@ -1,0 +1,103 @@
+"""Clock period after supply steps of 100 mV."""
+
+import sys
+
+import numpy
+
+from . import spice, trim, wave
+
+HEIGHT = 0.100
+EDGE = 100e-12
+FIRST = 20e-9
+HOLD = 10e-9
+STOP = FIRST + 4 * HOLD
+
+# The settled period is the mean over the last 6 ns before the first step.
+SETTLED_SPAN = 6e-9
+LEAST_SETTLED = 4
+
+SAVED = ["v(clk)", "v(vdd)"]
+NAMES = ("up", "up_return", "down", "down_return")
+
+
+class ClockStopped(ValueError):
+    """The clock stopped after a step."""
+
+
+def steps(first=FIRST, hold=HOLD):
+    """Times of the up step, its return, the down step and its return."""
+    return [first + index * hold for index in range(4)]
+
+
+def supply(vdd, height=HEIGHT, edge=EDGE, first=FIRST, hold=HOLD):
+    """Supply lines: up by height, back, down by height and back, each with a linear edge."""
+    points = [(0.0, 0.0)]
+    for moment, level in zip(steps(first, hold), (height, 0.0, -height, 0.0)):
+        points += [(moment, points[-1][1]), (moment + edge, level)]
+    pwl = " ".join(f"{moment * 1e9:.4f}n {level:g}" for moment, level in points)
+    return f"Vsupply vdd_dc 0 {{vdd}}\nVstep vdd_source vdd_dc PWL({pwl})"
+
+
+def deviations(edges, moments, stop, span=SETTLED_SPAN):
+    """Settled period and the signed worst deviation of the clk periods after each step, in percent.
+
+    moments are the times of the up step, its return, the down step and its
+    return. A period belongs to the step before its closing edge. Raises
+    ClockStopped where the clock ends more than three settled periods before
+    stop, and ValueError for edges that cannot be read.
+    """
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not numpy.all(numpy.isfinite(edges)):
+        raise ValueError("edge times must be a list of finite numbers")
+    if numpy.any(numpy.diff(edges) <= 0):
+        raise ValueError("edge times do not rise")
+    if len(moments) != len(NAMES) or list(moments) != sorted(moments) or moments[-1] >= stop:
+        raise ValueError(f"{len(NAMES)} rising step times before stop are needed")
+
+    before = edges[(edges >= moments[0] - span) & (edges <= moments[0])]
+    if len(before) < LEAST_SETTLED + 1:
+        raise ValueError(f"{max(len(before) - 1, 0)} settled periods before the first step, fewer than {LEAST_SETTLED}")
+    settled = (before[-1] - before[0]) / (len(before) - 1)
+    if edges[-1] < stop - 3 * settled:
+        raise ClockStopped(f"the last clk edge is at {edges[-1] * 1e9:.2f} ns, before the end at {stop * 1e9:.2f} ns")
+
+    closing = edges[1:]
+    change = (numpy.diff(edges) - settled) / settled * 100
+    values = {"settled_ps": settled * 1e12}
+    for name, start, end in zip(NAMES, moments, list(moments[1:]) + [stop]):
+        inside = change[(closing > start) & (closing <= end)]
+        if len(inside) == 0:
+            raise ClockStopped(f"no clk period after the step at {start * 1e9:.2f} ns")
+        values[f"{name}_pct"] = float(inside[numpy.argmax(numpy.abs(inside))])
+    values["worst_pct"] = max(abs(values[f"{name}_pct"]) for name in NAMES)
+    return values
+
+
+def main():
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    print(f"supply step at {corner['name']}", flush=True)
+    vctrl, _, _ = trim.search(vdd)
+
+    # steps at the trimmed vctrl
+    body = trim.circuit(vctrl, vdd, STOP, SAVED, supply=supply(vdd))
+    waves = spice.simulate("step", body, SAVED)
+    edges = wave.crossings(waves["time"], waves["v(clk)"], vdd / 2, "rise")
+    try:
+        values = deviations(edges, steps(), STOP)
+    except ClockStopped as stopped:
+        # A clock lost after a step is the worst outcome this row can see, and a
+        # planted fault must fail the row by its figure, not by a crash.
+        print(f"note: {stopped}, so worst_pct is printed as 100")
+        print(f"trim_vctrl_v = {vctrl:.4f}")
+        print("worst_pct = 100")
+        return 0
+
+    print(f"trim_vctrl_v = {vctrl:.4f}")
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
