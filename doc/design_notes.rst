@@ -464,3 +464,101 @@ Noise sizing not kept
 
 Logic bench out of search range
    With the model's defaults refitted on the noise-sized core, the logic bench could not find the vctrl of its 8 GHz case below 5 V, because the swing's curvature slows the model's rise at high currents. The case is kept, and the search now runs up to 20 V. The bench uses the model there only as a clock source, far outside the pins' range.
+
+Supply noise: starting point
+----------------------------
+
+Two benches show what the noise of the shared supply does to clk. Each trims vctrl to 1.0 GHz at the corner's supply and then runs the whole macro once, with the extracted core, at that vctrl. The disturbance is placed in series with the DC source, ahead of the 0.5 ohm source resistor of the trim runs, and clk is read at its rising crossings of half the corner's supply.
+
+The ``ripple`` bench adds three tones of 10 mV each from 20 ns to 220 ns, at 10.7, 37.3 and 131.9 MHz. No tone is an integer multiple of another, so the fit keeps them apart. The clk edges from 30 ns on are fitted by least squares to t_k = t0 + T k + d k^2 + sum over the tones of (a_i sin w_i (t_k - 20 ns) + b_i cos w_i (t_k - 20 ns)). The bench prints the amplitude of the time-interval error of each tone per 10 mV (``tie_10mhz_ps`` and so on), the period modulation w_i times that amplitude in %/100mV, and the in-phase part a_i, which is positive where the edges come late while the supply is high. The bench fails where fewer than 100 edges are read, an edge is missing, the ring's period moves by more than 0.5 % over the 8 ns before the ripple, or the RMS residual of the fit exceeds a fifth of the largest tone (or 0.5 ps, whichever is larger).
+
+The ``supply_step`` bench steps the supply up by 100 mV at 20 ns, back at 30 ns, down by 100 mV at 40 ns and back at 50 ns, each with a 100 ps edge, and runs to 60 ns. The settled period is the mean over the 6 ns before the first step. The bench prints the signed largest deviation of a clk period from it after each of the four steps, and ``worst_pct``, the largest magnitude of the four. A clock that stops after a step prints ``worst_pct = 100``.
+
+The tables give the figures of ``signoff sim signoff/bukit_clock.toml ripple --corner C --out build/ripple_C`` and of the same command for ``supply_step``, one run for each corner, on commit dbb90cf. The CPU time is the user time of the whole ``signoff sim`` run from ``/usr/bin/time``, with the sum of ngspice's analysis times in parentheses. At the ff corners the trim search needed two runs, and at the others three.
+
+.. list-table:: ``ripple``, time-interval error per 10 mV (ps), period modulation (%/100mV) and in-phase part (ps) at 10.7, 37.3 and 131.9 MHz
+   :header-rows: 1
+
+   * - Corner
+     - Error (ps)
+     - Period modulation (%/100mV)
+     - In-phase part (ps)
+     - Edges, residual (ps)
+     - CPU seconds
+   * - tt
+     - 18.42, 17.77, 13.17
+     - 1.24, 4.17, 10.92
+     - -18.32, -16.86, -7.25
+     - 190, 0.18
+     - 151.8 (147.0)
+   * - ss_cold
+     - 29.81, 28.92, 22.39
+     - 2.00, 6.78, 18.56
+     - -29.78, -28.16, -17.17
+     - 189, 0.91
+     - 151.8 (147.1)
+   * - ss_hot
+     - 20.99, 18.39, 12.91
+     - 1.41, 4.31, 10.70
+     - -19.81, -18.03, -7.21
+     - 190, 0.21
+     - 168.4 (163.6)
+   * - ff_cold
+     - 19.72, 17.62, 13.09
+     - 1.33, 4.13, 10.85
+     - -17.19, -15.85, -6.43
+     - 189, 0.12
+     - 159.2 (155.3)
+   * - ff_hot
+     - 17.12, 16.29, 11.49
+     - 1.15, 3.82, 9.52
+     - -16.65, -14.97, -4.82
+     - 191, 0.12
+     - 147.1 (142.9)
+
+.. list-table:: ``supply_step``, signed largest period deviation after each step (%)
+   :header-rows: 1
+
+   * - Corner
+     - Settled period (ps)
+     - Up, return
+     - Down, return
+     - worst_pct
+     - CPU seconds
+   * - tt
+     - 1001.0
+     - -6.44, +7.39
+     - +7.88, -6.74
+     - 7.88
+     - 71.1 (66.1)
+   * - ss_cold
+     - 1002.9
+     - -10.86, +11.22
+     - +136.82, -24.31
+     - 136.82
+     - 71.3 (65.9)
+   * - ss_hot
+     - 1001.8
+     - -6.43, +7.85
+     - +7.74, -6.33
+     - 7.85
+     - 68.3 (63.0)
+   * - ff_cold
+     - 1004.0
+     - -7.19, +7.65
+     - +7.92, -6.69
+     - 7.92
+     - 61.7 (57.5)
+   * - ff_hot
+     - 997.5
+     - -5.95, +6.03
+     - +6.61, -6.04
+     - 6.61
+     - 61.7 (57.6)
+
+Every ripple row and the step row are missed at every corner, and ``signoff/pending`` lists them. The node vdd carried 9.97 to 9.99 mV of each tone, so the source resistor takes almost none of the ripple. At 10.7 MHz the error is almost wholly in phase with the ripple and negative. The edges come early while the supply is high, so the period is shortest while the supply rises. The period follows the supply's rate of change, although the pushing row, which compares settled frequencies, stays small. The period modulation grows with the tone, from 1.24 to 10.92 %/100mV at tt. After each step the first periods move by 6 to 8 % (11 % at ss_cold) and come within 0.5 % of their final value in under 5 ns. A rising supply shortens them, and what is left at the end of each hold is the static pushing (at most 0.65 %).
+
+The fit was checked at tt with the bench's deck run outside the bench on the working copy of dbb90cf. With a 2 ps step it read 18.29, 17.65 and 13.08 ps, and with 5 mV tones 18.24, 17.66 and 13.07 ps per 10 mV, so neither the step nor the depth moves a figure by more than 1 %. Starting the fit anywhere from 21 to 50 ns, or ending it at 200 ns, moved no figure by more than 0.1 ps, and the drift term changes nothing there. The period modulation read directly from the clk periods agrees with w_i times the fitted error. At ss_hot, where the ring settles last, the period moves by 0.11 % over the 8 ns before the ripple, and the fitted drift changes it by 0.002 ps over the 190 edges. The largest residual, 0.91 ps at ss_cold, holds mostly the intermodulation product at 26.6 MHz (37.3 - 10.7 MHz), 0.57 ps, which lies on no tone.
+
+Converter drops a cycle after a supply step at ss_cold
+   At ss_cold the down step takes the supply from 1.7 to 1.6 V, below the operating range, as a droop of the shared supply would. In a run of the step deck with the converter's nodes saved (working copy of dbb90cf, outside the benches), the ring kept its full differential swing through the step. For about 2 ns after it, the converter's amplifier outputs (``side1``, ``side2``) swung only between about 0.4 and 1.35 V, ``rail1`` and ``rail2`` did not complete a transition, and clk stayed low for one ring cycle, a period of 2.38 ns. The shared bias node moved from 0.76 to 0.72 V over the step. This is not fixed yet, and the ``supply_step`` row reads it as 136.8 %.

@@ -127,7 +127,11 @@ The count bench dominates, because the extracted core holds every finger as its 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its reason and best figure. Every binding row of the specification is met. The rows still listed are stretch rows, which gate nothing:
+`signoff/pending` lists every row that is not met, with its reason and best figure. Every binding row of the specification is met.
+
+The project's own supply-noise rows miss at every corner. ripple_10mhz, ripple_37mhz and ripple_130mhz (at most 6, 4 and 4 ps of clk time-interval error per 10 mV of supply ripple) read 18.4, 17.8 and 13.2 ps at tt and up to 29.8, 28.9 and 22.4 ps at ss_cold. supply_step (at most 4 % of period deviation after 100 mV supply steps) reads 6.6 to 7.9 % at the other four corners and 136.8 % at ss_cold, where the converter drops a clk cycle after the step to 1.6 V. doc/design_notes.rst ("Supply noise: starting point") gives the runs of dbb90cf behind these figures.
+
+The other rows still listed are stretch rows, which gate nothing:
 
 - phase_noise (at most -85 dBc/Hz at 1 MHz, an estimate) misses at -80.04 dBc/Hz (ff_cold), because the bias chain sets it. A sizing with the whole bias current in vtoi's first branch and one-to-one mirrors met it at -86.21 dBc/Hz on the drawn core in the CI run of 0999608, with every binding row held, but its 312 vtoi fingers raised CI's CPU time to 221 minutes and the start-up at ss_hot to 8.85 ns. It is recorded in doc/design_notes.rst and was not kept. A vtoi floor plan with fewer, wider fingers could keep its noise at the first cut's device count, and is not drawn.
 - The project's own bias_phase_noise (-90 dBc/Hz for the bias chain alone) misses at -80.05 dBc/Hz. Four sizings are recorded, the best at -89.8 dBc/Hz on the schematic.
@@ -143,7 +147,7 @@ The design review and its cases are in doc/design_review.rst. Each design failur
 | spice/ | the macro's netlists, one block a file |
 | rtl/ | freq_counter and its co-simulation wrapper |
 | benches/ | ngspice decks of the plain benches |
-| bukit/ | measurement code of the benches (trim search, duty, frame decode, pushing, noise, standby, model fit, crossing runs) and the datasheet's plots |
+| bukit/ | measurement code of the benches (trim search, duty, frame decode, pushing, noise, standby, model fit, supply ripple and steps, crossing runs) and the datasheet's plots |
 | model/ | the real-number model |
 | flow/ | the OpenROAD flow of freq_counter: configuration, constraints, repair and timing scripts, and its driver |
 | layout/ | the core's layout script and the script that renders its picture |
