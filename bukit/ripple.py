@@ -8,13 +8,14 @@ import numpy
 from . import spice, trim, wave
 
 # Three tones of 10 mV each, summed on the supply. No tone is an integer
-# multiple of another (131.9 / 37.3 = 3.54, 37.3 / 10.7 = 3.49), and no low
-# harmonic of one lies within the fit's 5 MHz resolution of another, so the
-# least-squares fit keeps them apart and a harmonic made by the ring's
-# nonlinearity does not land on another tone.
+# multiple of another (37.3 / 10.7 = 3.49 and 131.9 / 37.3 = 3.54), so a
+# harmonic or mixing product made by the ring lands on no tone. The nearest,
+# 3 x 10.7 MHz, lies 5.2 MHz from 37.3 MHz, about the resolution of a 190 ns fit.
 TONES = (("10mhz", 10.7e6), ("37mhz", 37.3e6), ("130mhz", 131.9e6))
 AMPLITUDE = 0.010
-PER = 0.010
+
+# figures per 10 mV of ripple
+REFERENCE = 0.010
 
 RIPPLE_START = 20e-9
 STOP = 220e-9
@@ -114,7 +115,7 @@ def figures(edges, tones=TONES, start=RIPPLE_START, amplitude=AMPLITUDE, least=L
     amplitudes then do not describe the edges.
     """
     result = fit(edges, tones, start, least)
-    scale = PER / amplitude
+    scale = REFERENCE / amplitude
     amplitudes = {name: math.hypot(*result["tones"][name]) * scale for name, _ in tones}
     largest = max(amplitudes.values())
     if result["residual"] > max(RESIDUAL_SHARE * largest, RESIDUAL_FLOOR):
@@ -123,7 +124,7 @@ def figures(edges, tones=TONES, start=RIPPLE_START, amplitude=AMPLITUDE, least=L
     values = {f"tie_{name}_ps": amplitudes[name] * 1e12 for name, _ in tones}
 
     # scale the period modulation w A from 10 to 100 mV
-    values.update({f"period_{name}_pct": 2 * math.pi * hertz * amplitudes[name] * 100 * (0.1 / PER) for name, hertz in tones})
+    values.update({f"period_{name}_pct": 2 * math.pi * hertz * amplitudes[name] * 100 * (0.1 / REFERENCE) for name, hertz in tones})
     values.update({f"tie_{name}_inphase_ps": result["tones"][name][0] * scale * 1e12 for name, _ in tones})
     values["edges"] = result["edges"]
     values["residual_ps"] = result["residual"] * 1e12
@@ -169,6 +170,8 @@ def main():
     time = waves["time"]
     edges = wave.crossings(time, waves["v(clk)"], vdd / 2, "rise")
 
+    # A ring that stops or never starts raises here or in the trim, so the bench
+    # exits non-zero. A fit has no figure to give without the edges.
     change = settled_change(edges)
     print(f"period change over the {SETTLED_SPAN * 1e9:g} ns before the ripple: {change:+.3%}", flush=True)
     if abs(change) > SETTLED_LIMIT:

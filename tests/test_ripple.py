@@ -82,14 +82,11 @@ def test_tone_off_the_fitted_frequencies_fails():
         ripple.figures(synthetic_edges({50e6: (8e-12, 0.0), HERTZ["10mhz"]: (10e-12, 0.0)}))
 
 
-def test_tone_near_its_fitted_frequency_is_not_taken_at_full_depth():
-    # a 10 MHz tone read at 10.7 MHz loses depth or leaves a residual
-    tones = {10.0e6: (20e-12, 0.0)}
-    try:
-        values = ripple.figures(synthetic_edges(tones, drift=0))
-    except ValueError:
-        return
-    assert values["tie_10mhz_ps"] == pytest.approx(20, rel=0.5)
+@pytest.mark.parametrize("hertz", [36e6, 125e6])
+def test_tone_a_little_off_its_fitted_frequency_fails(hertz):
+    print(f"a tone at {hertz / 1e6:g} MHz, near but not on a fitted tone")
+    with pytest.raises(ValueError, match="RMS"):
+        ripple.figures(synthetic_edges({hertz: (20e-12, 0.0)}, drift=0))
 
 
 def test_drift_alone_gives_no_tone():
