@@ -4,7 +4,7 @@ import sys
 
 import numpy
 
-from . import pushing, spice, trim, wave
+from . import pushing, ripple, spice, trim, wave
 
 SUPPLIES = (1.75, 1.80, 1.85)
 STEP = 0.10
@@ -29,6 +29,28 @@ Cclk clk vss 50f
 .options method=gear
 .tran 2p {stop}
 .save v(ringp) v(ringn)
+"""
+
+# The same ring at fixed VSG under the ripple bench's tones, so that the ring's own
+# supply term is read at each tone apart from the bias chain.
+RIPPLE_RING = """
+.param vdd={vdd}
+{supply}
+Rsupply vdd_source vdd 0.5
+Vground vss 0 0
+Vbias vdd vbp PWL(0 0 0.2n 0 0.3n {vsg:.6f})
+Venable en_source 0 PWL(0 0 0.2n 0 0.3n {vdd})
+Renable en_source en 100
+Vreset reset_source 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0)
+Rreset reset_source enb 100
+Xring vdd vss vbp enb ringp ringn vco_ring
+Xconv vdd vss en ringp ringn clk cmos_conv
+Xdivider vdd vss clk clk_div8 tspc_div8
+Cwire_div8 clk_div8 vss 20f
+Cclk clk vss 50f
+.options method=gear
+.tran {step} {stop}
+.save v(ringp) v(ringn) v(clk)
 """
 
 DC = """
@@ -82,6 +104,23 @@ def terms(ring, load, diode):
     }
 
 
+def ring_ripple(vdd, vsg):
+    """Time-interval error per 10 mV of the fixed-VSG ring at each ripple tone, at clk and at the ring's crossings."""
+    body = RIPPLE_RING.format(vdd=f"{vdd:.4f}", vsg=vsg, supply=ripple.supply(vdd), step=trim.STEP,
+                              stop=f"{ripple.STOP * 1e9:g}n")
+    waves = spice.simulate("ring_ripple", body, ["v(ringp)", "v(ringn)", "v(clk)"], blocks=True)
+    time = waves["time"]
+    window = (ripple.RIPPLE_START + ripple.GUARD, ripple.STOP)
+    values = {}
+    for place, edges in (("clk", wave.crossings(time, waves["v(clk)"], vdd / 2, "rise")),
+                         ("crossing", wave.crossings(time, waves["v(ringp)"] - waves["v(ringn)"], 0.0, "rise"))):
+        edges = edges[(edges >= window[0]) & (edges <= window[1])]
+        for name, value in ripple.figures(edges).items():
+            if name.startswith("tie_") and not name.endswith("inphase_ps"):
+                values[f"ring_{place}_{name}"] = value
+    return values
+
+
 def main():
     corner = spice.corner()
     print(f"pushing terms at {corner['name']}", flush=True)
@@ -100,6 +139,11 @@ def main():
         print(f"vdd {supply:.2f} V at fixed vbp: {point[0] / 1e9:.5f} GHz, swing {point[1]:.4f} V", flush=True)
         ring.append(point)
 
+    # ring at fixed VSG under the ripple tones, at the corner's supply like the ripple row
+    supply = corner["vdd"]
+    tones = ring_ripple(supply, vsg)
+    print(f"ring at fixed vbp under ripple at {supply:.2f} V: " + ", ".join(f"{name} {value:.2f}" for name, value in tones.items()), flush=True)
+
     middle = ring[1][2]
     body = DC.format(vdd=SUPPLIES[1], vsg=vsg, middle=middle, vctrl=vctrl, low=SUPPLIES[0], high=SUPPLIES[-1],
                      step=(SUPPLIES[-1] - SUPPLIES[0]) / 2, saved=f"{LOAD} {DIODE}")
@@ -113,7 +157,7 @@ def main():
     figures = terms(ring, load, diode)
     print(f"trim_vctrl_v = {vctrl:.4f}")
     print(f"vbp_vsg_v = {vsg:.4f}")
-    for name, value in figures.items():
+    for name, value in {**figures, **tones}.items():
         print(f"{name} = {value:.4f}")
     return 0
 

@@ -37,7 +37,7 @@ RESIDUAL_FLOOR = 0.5e-12
 SETTLED_SPAN = 8e-9
 SETTLED_LIMIT = 0.005
 
-SAVED = ["v(clk)", "v(vdd)"]
+SAVED = ["v(clk)", "v(vdd)", "v(xdut.ringp)", "v(xdut.ringn)"]
 
 
 def supply(vdd, tones=TONES, amplitude=AMPLITUDE, start=RIPPLE_START):
@@ -177,6 +177,12 @@ def main():
     if abs(change) > SETTLED_LIMIT:
         raise RuntimeError(f"the ring has not settled when the ripple starts ({change:+.3%} of period)")
     values = figures(edges[(edges >= RIPPLE_START + GUARD) & (edges <= STOP)])
+
+    # read the ring's own crossings too, which leave the converter's delay out
+    crossings = wave.crossings(time, waves["v(xdut.ringp)"] - waves["v(xdut.ringn)"], 0.0, "rise")
+    ring = figures(crossings[(crossings >= RIPPLE_START + GUARD) & (crossings <= STOP)])
+    values.update({f"crossing_{name}": value for name, value in ring.items()
+                   if name.startswith("tie_") and not name.endswith("inphase_ps")})
     node = node_ripple(time, waves["v(vdd)"])
     for name, amplitude in node.items():
         if abs(amplitude / AMPLITUDE - 1) > 0.2:

@@ -4,7 +4,7 @@ import sys
 
 import numpy
 
-from . import spice, trim, wave
+from . import pushing, spice, trim, wave
 
 HEIGHT = 0.100
 EDGE = 100e-12
@@ -75,8 +75,11 @@ def deviations(edges, moments, stop, span=SETTLED_SPAN):
 
 def main():
     corner = spice.corner()
-    vdd = corner["vdd"]
     print(f"supply step at {corner['name']}", flush=True)
+
+    # Step from the nominal 1.8 V at every corner, like the pushing row, so that
+    # both steps stay within the 1.7 to 1.9 V operating range.
+    vdd = pushing.NOMINAL
     vctrl, _, _ = trim.search(vdd)
 
     # steps at the trimmed vctrl
