@@ -41,16 +41,51 @@ def wiring_ff(netlist):
     return totals
 
 
+def device_count(netlist, cell="vco_core"):
+    """MOS and resistor instances of one subcircuit, dummies included, as ngspice will simulate them."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    # find the cell's block
+    inside, closed, count = False, False, 0
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+        elif inside and keyword == ".ends":
+            closed = True
+            break
+        elif inside and keyword[0] in "xmr":
+            models = [word for word in words[1:] if word.startswith("sky130_fd_pr__")]
+            if len(models) != 1:
+                raise ValueError(f"no single device model on {line.strip()[:60]!r}")
+            if models[0].startswith(("sky130_fd_pr__nfet", "sky130_fd_pr__pfet", "sky130_fd_pr__res")):
+                count += 1
+    if not closed:
+        raise ValueError(f"the netlist holds no closed subcircuit {cell}")
+    if count == 0:
+        raise ValueError(f"subcircuit {cell} holds no MOS or resistor")
+    return count
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading {folder / 'core.dat'}")
     print(f"f_high_ghz = {core_ghz(folder / 'core.dat'):.5f}")
     cells = folder / "cells.spice"
-    if cells.is_file():
-        for node, value in wiring_ff(cells.read_text()).items():
-            print(f"wiring of {node}: {value:.2f} fF")
-    else:
-        print("no cells.spice in the run folder, so no wiring is printed")
+    if not cells.is_file():
+        raise SystemExit(f"no {cells}, so the device count and the wiring can't be read")
+    netlist = cells.read_text()
+    print(f"devices = {device_count(netlist)}")
+    for node, value in wiring_ff(netlist).items():
+        print(f"wiring of {node}: {value:.2f} fF")
     return 0
 
 

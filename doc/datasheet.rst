@@ -121,7 +121,7 @@ The model bench sweeps the model's law from vctrl 0.4 to 1.4 V, and compares it 
 Performance
 -----------
 
-The figures below are from the CI run (``bash .ci/run`` on a clean clone) of commit ba4663f, which ran ``signoff run`` on signoff/bukit_clock.toml and signoff/vco_core.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 85 C), and the mismatch run has 12 fixed-seed samples at tt.
+The figures below are from the CI run (``bash .ci/run`` on a clean clone) of commit ba4663f, which ran ``signoff run`` on signoff/bukit_clock.toml and signoff/vco_core.toml. The bias chain has since been sized for noise and drawn in wide fingers. That moves the start-up, phase-noise, current and layout figures, and doc/design_notes.rst ("Noise sizing in wide fingers") gives them from single benches until the next full run. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 85 C), and the mismatch run has 12 fixed-seed samples at tt.
 
 The view says what was simulated. E is the extracted core: Magic's capacitance-only extraction of the drawn vco_core, with cmos_conv and tspc_div8 as schematics with estimated wire loads. T is the same netlist where the specification asks for transistors. M is the real-number model. RTL is freq_counter in Icarus, and layout is freq_counter routed by the stock OpenROAD flow.
 
@@ -224,7 +224,7 @@ The view says what was simulated. E is the extracted core: Magic's capacitance-o
      - 0
      -
 
-The core (vtoi, the reset driver and the ring) is drawn in 142.88 x 20.58 um (2940.5 um2), with zero DRC errors in KLayout and Magic and an LVS match in netgen. The phase-noise figure is the sum in power of the bias chain's part (-80.39 dBc/Hz at tt) and the delay cells' part (-107.98 dBc/Hz at tt). The bias chain's part runs vtoi and the ring loads from the schematic, because the extracted core is flat, and its trim to 1.0 GHz runs on the extracted core. Supply noise is not included. The estimate misses the specification's stretch line of -85 dBc/Hz by about 5 dB. A bias chain sized for noise met it in a recorded run and was not kept (see the README's open items).
+The core (vtoi, the reset driver and the ring) is drawn in 143.24 x 42.58 um (6099.2 um2), with zero DRC errors in KLayout and Magic and an LVS match in netgen. Its extracted netlist holds 311 devices. The phase-noise figure is the sum in power of the bias chain's part and the delay cells' part. With the noise-sized bias chain these are -86.09 and -107.86 dBc/Hz at tt in single benches. The bias chain's part runs vtoi and the ring loads from the schematic, because the extracted core is flat, and its trim to 1.0 GHz runs on the extracted core. Supply noise is not included. The estimate meets the specification's stretch line of -85 dBc/Hz at every corner, by 0.85 dB at ff_cold, the worst.
 
 Typical curves
 --------------

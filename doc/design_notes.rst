@@ -460,7 +460,180 @@ Settling after the noise sizing
    With the noise-sized bias chain the first full run (CI run of 6eab7a4) missed model_agreement at ss_hot by 5.84 %. The core's runs at vctrl 0.9 V were read from 8 ns on, while the ring at ss_hot reached its final frequency only after about 17 ns, so the core's f(0.9 V) was read low and rose with vdd by 8 % between 1.8 and 1.9 V. At 0.65 V the ring started only after about 20 ns and read 0. With 30 ns runs (50 ns below vctrl 0.8 V) read over their last 40 %, the model bench gave 0.42 % at ss_hot. The model bench keeps the reading over the last 40 % of each run, now 25 ns long (40 ns below 0.8 V) for the first-cut chain.
 
 Noise sizing not kept
-   The CI run of 0999608 signed off the noise-sized core, with every row met (phase_noise -86.21 dBc/Hz worst at ff_cold, startup 8.85 ns at ss_hot), but it took 221 CPU minutes of user time against the ceiling of about 180, and 35 minutes on 8 cores. The noise-sized vtoi has 312 fingers against 132, and the extracted core 463 devices against 285, and every bench slowed with it. Two count runs at tt took 577 CPU seconds with the first-cut core and 902 with the noise-sized one, run side by side. The count bench alone took 78 CPU minutes. Fewer and wider fingers would need a new floor plan for vtoi, which was not drawn. The first-cut chain is therefore kept, and phase_noise stays a missed stretch row with its best figure from that run.
+   The CI run of 0999608 signed off the noise-sized core, with every row met (phase_noise -86.21 dBc/Hz worst at ff_cold, startup 8.85 ns at ss_hot), but it took 221 CPU minutes of user time against the ceiling of about 180, and 35 minutes on 8 cores. The noise-sized vtoi has 312 fingers against 132, and the extracted core 463 devices against 285, and every bench slowed with it. Two count runs at tt took 577 CPU seconds with the first-cut core and 902 with the noise-sized one, run side by side. The count bench alone took 78 CPU minutes. Fewer and wider fingers would need a new floor plan for vtoi, which was not drawn. The first-cut chain is therefore kept, and phase_noise stays a missed stretch row with its best figure from that run. The sizing was later taken up again in wide fingers (see "Noise sizing in wide fingers").
 
 Logic bench out of search range
    With the model's defaults refitted on the noise-sized core, the logic bench could not find the vctrl of its 8 GHz case below 5 V, because the swing's curvature slows the model's rise at high currents. The case is kept, and the search now runs up to 20 V. The bench uses the model there only as a clock source, far outside the pins' range.
+
+Noise sizing in wide fingers
+----------------------------
+
+The bias chain carries the noise sizing of 4f726fb again, with a shorter NMOS mirror and a stronger keeper to buy start-up margin, and the core draws the large vtoi devices in fingers of 13 to 20 um. The extracted core holds 311 devices, against 285 for the first cut and 463 for the noise sizing in narrow fingers, and the core bench prints that count as ``devices``. Unless a figure names another run, it comes from a single bench on the extracted core, run as ``signoff sim signoff/bukit_clock.toml BENCH --corner CORNER --samples 0 --out build/att/TAG/BENCH_CORNER`` on the working copy over commit 2d1a2d6 with the attempt's netlist and layout in place. The start-up run at tt kept its 12 mismatch samples.
+
+Floor plan
+   Magic extracts every finger as its own device, so the finger count and not the gate area sets the simulation time of every bench. The table gives the drawn fingers of the kept sizing. The PMOS mirror and the NMOS mirror stay common-centroid on shared sources, with an even number of drains for each device.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - Size
+        - Narrow fingers (4f726fb)
+        - Wide fingers
+      * - XMD
+        - 280/1
+        - 28 of 10 um
+        - 14 of 20 um
+      * - XMS
+        - 40/0.15
+        - 4 of 10 um
+        - 2 of 20 um
+      * - XMPD, XMPM
+        - 364/0.15
+        - 52 of 7 um each
+        - 28 of 13 um each
+      * - XMPDC, XMPC
+        - 504/0.25
+        - 72 of 7 um each
+        - 36 of 14 um each
+      * - XMND, XMNM
+        - 140/1.75 (160/2 in 4f726fb)
+        - 16 of 10 um each
+        - 8 of 17.5 um each
+
+   The vtoi's pmos rows and their n-well grow upwards past the ring's and its nmos rows downwards, so every met2 track, the vbp feed and the ring's rails stay where they were. A met1 strap on the vtoi's right tap column joins its vdd rail to the ring's, as one already did for vss. The core is 143.24 x 42.58 um (6099.2 um2, against 5295.1 for the narrow fingers and 2940.5 for the first cut). Inside the core's boundary, about 50 x 7 um above the ring and 50 x 18 um below it are free, beside the point where vbp enters the ring, and about 7 um of the vtoi's pmos row is free left of the vbp diode. You can place filtering on vbp there without moving a device. ``signoff run signoff/vco_core.toml`` ends in SIGNOFF PASS on this layout, with core_f_high at 1.346 GHz worst (ss_cold) and ``devices = 311`` at every corner.
+
+Start-up attempts
+   The noise-sized chain started in 8.72 ns at ss_hot in wide fingers, so the start-up budget's own row ``startup_8ns`` (8 ns at every corner, beside the specification's 10 ns) missed. Transients of vtoi alone (the schematic at ss_hot and vctrl 0.9 V, driving one PMOS of the six loads' total size with its drain at 0.9 V, run in ngspice outside the project's benches) showed the order in which the chain settles after enable. With the NMOS mirror at 120/1.5 um, pgate reached 90 % of its move within 2.6 ns, ngate within 5.3 ns and vbp within 6.8 ns. The NMOS mirror's gates, charged by the PMOS mirror's output, set most of the delay. The same transients gave the load current's 90 % point for each candidate.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change from the noise sizing
+        - Load current to 90 % at ss_hot
+      * - none (NMOS mirror 160/2, keeper 0.42/8)
+        - 9.27 ns
+      * - NMOS mirror 140/1.75, 120/1.5, 100/1.25, 80/1
+        - 8.29, 7.47, 6.79, 6.24 ns
+      * - keeper 0.42/4, 0.42/2
+        - 8.51, 7.91 ns
+      * - NMOS mirror 120/1.5 in the drawn finger count, alone
+        - 7.38 ns
+      * - NMOS mirror 120/1.5 and keeper 0.42/4, 0.42/2.7
+        - 6.75, 6.45 ns
+      * - NMOS mirror 120/1.5 and 0.2 or 0.4 pF from en to ngate
+        - 6.60, 6.37 ns
+      * - NMOS mirror 120/1.5 and 0.4 pF from enb to vbp
+        - 6.82 ns
+
+   With W/L held at 80 for the NMOS mirror's headroom at ss_cold, its flicker current noise falls about as 1/L^2 while its gate capacitance grows as L^2, so at a given current the mirror trades noise against start-up time. About half of its noise is thermal, which L does not change. The keeper (XMK, on pgate while en is low) is off while the ring runs, so it adds no noise, and its current sets how far ngate has left to go at enable. A coupling capacitor does the same with a new device and a charge that follows the corner, so none was drawn. The attempts below ran on the drawn core.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - NMOS mirror, keeper
+        - startup at ss_hot
+        - phase_noise (bias_phase_noise) at tt, ff_cold
+        - f_high at ss_cold
+        - headroom at ss_cold (degenerated, mirror, load)
+        - standby_current at ss_hot, ff_cold
+      * - a0
+        - 160/2, 0.42/8
+        - 8.716 ns
+        - -86.39 (-86.42), -86.19 (-86.23) dBc/Hz
+        - 1.357 GHz
+        - 171.4, 111.2, 474.9 mV
+        - not run (71, 165 uA with narrow fingers)
+      * - a1
+        - 120/1.5, 0.42/8
+        - 7.511 ns
+        - -85.57 (-85.60), -85.34 (-85.37) dBc/Hz
+        - 1.351 GHz
+        - 171.4, 112.0, 475.7 mV
+        - not run
+      * - a2
+        - 120/1.5, 0.42/4
+        - 6.651 ns
+        - not run, as a1
+        - not run, as a1
+        - not run, as a1
+        - 122.3, 291.5 uA
+      * - a3, kept
+        - 140/1.75, 0.42/4
+        - 7.106 ns
+        - -86.06 (-86.09), -85.85 (-85.88) dBc/Hz
+        - 1.352 GHz
+        - 171.4, 111.6, 475.3 mV
+        - 122.5, 291.8 uA
+
+   The noise bench of a0 ran with the schematic's finger counts of 4f726fb, and the later attempts with the wide ones. a2 changed only the keeper, which is off while en is high, so its noise, tuning and headroom were not run again. a3 keeps 0.89 ns of margin on ``startup_8ns`` and 0.85 dB on ``phase_noise``, where a2 kept 1.35 ns and 0.34 dB. The stronger keeper raises the standby current by about 1.7 times, and ``standby_current_50ua`` stays a missed stretch row. ``bias_phase_noise`` (-90 dBc/Hz) is missed by every attempt. Its best figure on the drawn core is -86.23 dBc/Hz at ff_cold (a0). The NMOS mirror's thermal noise alone amounts to about -90.7 dBc/Hz at tt (a0's noise log), and gate area does not lower it, so the row needs more current in the mirror or another topology.
+
+Kept sizing on the drawn core
+   The figures of a3 at every corner that the targets name are given below. The start-up run at ss_hot is the a3 run above. The others ran on the committed netlist and layout (the layout script wrote the same GDS as for a3).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Corner
+        - Figure
+      * - phase_noise (bias_phase_noise)
+        - tt, ss_cold, ss_hot, ff_cold, ff_hot
+        - -86.06 (-86.09), -86.11 (-86.13), -86.06 (-86.09), -85.85 (-85.88), -85.93 (-85.96) dBc/Hz
+      * - startup and startup_8ns
+        - tt, ss_cold, ss_hot, ff_cold, ff_hot
+        - 5.676, 6.572, 7.106, 4.574, 4.889 ns
+      * - startup_mismatch, 12 samples
+        - tt
+        - 5.616 to 5.906 ns
+      * - conv_startup
+        - tt, ss_cold, ss_hot, ff_cold, ff_hot
+        - 5.560, 6.723, 7.167, 4.214, 4.136 ns
+      * - no_latch, no_latch_mismatch
+        - five corners, 12 samples at vctrl 0.9 and 1.3 V
+        - 0
+      * - vbp_settle
+        - tt, ss_cold, ss_hot, ff_cold, ff_hot
+        - 6.991, 7.742, 8.281, 6.094, 6.859 ns
+      * - f_low, f_high
+        - ss_cold
+        - 0.0216, 1.352 GHz
+      * - f_low, f_high
+        - ff_hot
+        - 0.182, 1.887 GHz
+      * - headroom (degenerated, mirror, load)
+        - ss_cold
+        - 171.4, 111.6, 475.3 mV
+      * - duty, ring_duty
+        - tt, ff_hot
+        - 48.985, 48.334 %; 50.105, 50.114 %
+      * - ring_to_vtoi (designed 12)
+        - tt, ff_hot, ss_cold, ss_hot
+        - 9.84, 10.85, 9.15, 9.44 (missed at ss_cold and ss_hot)
+      * - pushing
+        - ff_cold
+        - 0.576 %/100mV
+      * - model_agreement, low and high supply, model_f_high
+        - ss_hot
+        - 0.377, 0.377, 1.111 %, 1.409 GHz
+      * - supply_current
+        - tt
+        - 4.949 mA
+      * - standby_current
+        - tt, ss_cold, ss_hot, ff_cold, ff_hot
+        - 192.3, 147.8, 122.5, 291.8, 296.0 uA
+      * - pushing_vtoi, pushing_ring
+        - ff_cold, ss_hot
+        - 1.77, -0.63 %/100mV at ff_cold; 1.15, -1.29 %/100mV at ss_hot
+      * - ramp_start
+        - ss_hot
+        - 0 (antiphase ratio 0.979)
+
+   A 40 ns transient of the extracted macro at ss_hot and vctrl 1.0 V, run in ngspice outside the benches, read 0.9055 GHz between 10 and 20 ns and 0.9033 GHz between 30 and 40 ns, so the trim runs keep their 10 ns of settling. The vtoi_resistor fault now makes both segments 6.8 um long in the schematic and the layout script. On a patched copy LVS still matches, and the tuning bench gives f_high 0.708 GHz at ff_hot and 0.558 GHz at tt, both below 1.1 GHz (``signoff sim ... tuning --corner C --samples 0 -j 1`` in the patched copy).
+
+CPU time
+   The count bench at tt (vctrl 0.9 and 1.3 V) took 629 CPU seconds of user time with the wide fingers and 570 with the first cut, of which ngspice's analysis times were 231.6 and 392.7 s against 223.5 and 342.4 s. Both were run at the same time with ``/usr/bin/time`` on ``signoff sim signoff/bukit_clock.toml count --corner tt --samples 0 -j 1``, one in this working copy and one in an export of 2d1a2d6. The narrow noise sizing took 902 CPU seconds against 577 for the first cut in the earlier side-by-side runs ("Noise sizing not kept"), so the wide fingers bring the count bench from 56 % over the first cut to 10 %.
+
+Risers of the vtoi shorted
+   When the keeper was shortened from 8 to 4 um, the nmos row moved 4 um left, and the ngate riser in the gap left of the NMOS mirror came to lie under the pgate riser in the gap left of the PMOS mirror. Both run on met3 across the tracks, so LVS saw pgate and ngate as one net. pgate now rises right of the PMOS mirror, and the layout script checks every met3 riser of the vtoi against the others and stops on a clash.

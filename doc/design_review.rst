@@ -54,9 +54,9 @@ A finding is closed only where the run that covers it was made and passed. Open 
    * - R7
      - vbp parked at vdd while disabled must fall about 0.78 V at enable, which takes 3 to 10 ns at ss.
      - likely miss of startup at ss
-     - A 5 uA keeper holds the bias chain near threshold while en is low.
+     - A keeper of about 9 uA holds the bias chain near threshold while en is low.
      - startup bench, own stretch row ``vbp_settle``
-     - open. Start-up holds at 5.0 ns worst, but vbp settles in 4.6 to 6.6 ns against its 3 ns budget line (``vbp_settle`` in ``signoff/pending``)
+     - open. With the noise-sized bias chain, start-up holds at 7.11 ns worst (ss_hot, single benches in doc/design_notes.rst), but vbp settles in 6.1 to 8.3 ns against its 3 ns budget line (``vbp_settle`` in ``signoff/pending``)
    * - R8
      - At ff_hot and vctrl 1.3 V the ring runs past 2.0 GHz, and the divider was never run there.
      - risk
@@ -114,7 +114,7 @@ A finding is closed only where the run that covers it was made and passed. Open 
    * - A2
      - The en-low current was never measured, and the keeper's 5 uA is multiplied by the mirrors into the loads.
      - wrong datasheet figure
-     - The ``standby`` bench takes the en-low current from a transient at every corner (own row ``standby_current``). An own stretch row holds it to 50 uA. Two other keepers were tried and are recorded in doc/design_notes.rst. Neither kept the start-up margin, so the keeper is unchanged.
+     - The ``standby`` bench takes the en-low current from a transient at every corner (own row ``standby_current``). An own stretch row holds it to 50 uA. Two other keepers were tried and are recorded in doc/design_notes.rst. Neither kept the start-up margin. The keeper on pgate was later doubled to about 9 uA to speed the start of the noise-sized chain, which raises the en-low current about 1.7 times.
      - own rows ``standby_current`` and ``standby_current_50ua``
      - measured, stretch row missed (``signoff/pending``)
    * - A3

@@ -503,20 +503,22 @@ def report(cell):
 
 
 # V-to-I converter: device sizes (w, l, nf) as in spice/vtoi.spice
+# Magic extracts every finger as its own device, and each one costs simulation
+# time in every bench, so the large devices are drawn in fingers of 13 to 20 um.
 VTOI = {
     "XMEP": (1, 0.15, 1), "XMEN": (0.5, 0.15, 1),
-    "XMD": (80, 1, 16), "XMS": (10, 0.15, 2),
-    "XMPD": (100, 0.15, 20), "XMPM": (100, 0.15, 20),
-    "XMPDC": (140, 0.25, 28), "XMPC": (140, 0.25, 28),
+    "XMD": (280, 1, 14), "XMS": (40, 0.15, 2),
+    "XMPD": (364, 0.15, 28), "XMPM": (364, 0.15, 28),
+    "XMPDC": (504, 0.25, 36), "XMPC": (504, 0.25, 36),
     "XMBC": (1, 0.35, 1), "XMBS": (0.42, 4, 1),
-    "XMND": (20, 1, 4), "XMNM": (70, 1, 14),
-    "XMPB": (28, 0.35, 4), "XMK": (0.42, 8, 1),
+    "XMND": (140, 1.75, 8), "XMNM": (140, 1.75, 8),
+    "XMPB": (28, 0.35, 4), "XMK": (0.42, 4, 1),
 }
 RESET_DRIVER = {"XMRP": (1, 0.15, 1), "XMRN": (0.5, 0.15, 1)}
 
 # degeneration resistor: res_high_po segments between two dummies
-SEGMENTS = 4
-SEGMENT_LENGTH = 2.09
+SEGMENTS = 2
+SEGMENT_LENGTH = 0.68
 SEGMENT_WIDTH = 1.41
 SEGMENT_GAP = 0.6
 HEAD = 2.16
@@ -539,6 +541,19 @@ STAGE_ONE_RESET = "enb"
 def finger(name, table=VTOI):
     width, length, fingers = table[name]
     return width / fingers, length, fingers
+
+
+# The vtoi's fingers are wider than the delay cell's, so its rows reach past the
+# ring's. The pmos rows and their well grow upwards and the nmos rows downwards,
+# which leaves every track and the vbp feed where the ring expects them.
+PMOS = ("XMEP", "XMBC", "XMPDC", "XMPC", "XMPD", "XMPM", "XMPB")
+NMOS = ("XMEN", "XMK", "XMBS", "XMS", "XMD", "XMND", "XMNM")
+
+
+def vtoi_top():
+    """Top of the vtoi's n-tap ring, above the ring's by what its tallest pmos finger needs."""
+    tallest = max(finger(name)[0] for name in PMOS)
+    return P_RING_Y[1] + max(0.0, tallest - P_WIDTH)
 
 
 def centroid(first, second, a, b):
@@ -567,6 +582,21 @@ class Tracks:
         wire(self.cell, "m2", low, y, high, y, TRACK_WIDTH)
 
 
+class Risers:
+    """Vertical met3 wires, checked against each other."""
+
+    def __init__(self, cell):
+        self.cell, self.used = cell, []
+
+    def run(self, net, x, y1, y2):
+        low, high = min(y1, y2), max(y1, y2)
+        for other_x, other_low, other_high, other in self.used:
+            if other != net and abs(x - other_x) < 0.6 and low < other_high + 0.3 and other_low < high + 0.3:
+                raise ValueError(f"the {net} riser at x = {x:.2f} meets the {other} riser")
+        self.used.append((x, low, high, net))
+        wire(self.cell, "m3", x, y1, x, y2, 0.3)
+
+
 def gate_down(cell, row, net, level, x, y):
     """Gate line out to x, then met1 to y and a via onto the track there."""
     gate_y = row.gate_line(net, level, extra=[x])
@@ -583,9 +613,9 @@ def to_track(cell, tracks, row, net, y, extra=()):
     return vias
 
 
-def pmos_sources(cell, row):
+def pmos_sources(cell, row, ring_top=P_RING_Y[1]):
     for x, bottom, top in row.strips("vdd"):
-        wire(cell, "li", x, top, x, P_RING_Y[1] - 0.2, 0.17)
+        wire(cell, "li", x, top, x, ring_top - 0.2, 0.17)
     if any(name == "vdd" for name, _, _, _ in row.gates):
         y = row.pad_y(1, row.top)
         box(cell, "li", row.left, y, row.right, y + 0.17)
@@ -656,6 +686,7 @@ def resistor(cell, x0, top, rail_y):
 def draw_vtoi(layout):
     cell = layout.create_cell("vtoi")
     tracks = Tracks(cell)
+    risers = Risers(cell)
     t_en, t_enb, t_pgate, t_vcas = N_TRACKS
     p_pdiode, p_pmirror, p_pgate, p_vcas, p_ngate = P_TRACKS
 
@@ -682,7 +713,8 @@ def draw_vtoi(layout):
     md_islands = [dummy, (w, sequence), dummy]
 
     # band depth from the deepest row or resistor
-    deepest = min(N_ROW_TOP - w - 0.8, resistor_top - 2 * HEAD - SEGMENT_LENGTH - 0.8)
+    tallest = max(finger(name)[0] for name in NMOS)
+    deepest = min(N_ROW_TOP - tallest - 0.8, resistor_top - 2 * HEAD - SEGMENT_LENGTH - 0.8)
     vss_low = deepest - TAP
     rail_y = vss_low + TAP / 2
     ends, resistor_right, _ = resistor(cell, resistor_x, resistor_top, rail_y)
@@ -699,12 +731,14 @@ def draw_vtoi(layout):
     width = mirror_n.right + 2 * ROW_GAP + RING_X[0] + TAP
 
     # pmos row, left to right, the vbp diode at the far right
+    top = vtoi_top()
+    p_row_top = P_ROW_TOP + top - P_RING_Y[1]
     x = FIRST_X
     w, length, _ = finger("XMEP")
-    mep = Row(cell, "p", x, P_ROW_TOP, length, [(w, ["vdd", ("en", -1), "enb"])], bare=["vdd"])
+    mep = Row(cell, "p", x, p_row_top, length, [(w, ["vdd", ("en", -1), "enb"])], bare=["vdd"])
     x = mep.right + ROW_GAP
     w, length, _ = finger("XMBC")
-    mbc = Row(cell, "p", x, P_ROW_TOP, length, [(w, ["vdd", ("vcas", -1), "vcas"])], bare=["vdd"])
+    mbc = Row(cell, "p", x, p_row_top, length, [(w, ["vdd", ("vcas", -1), "vcas"])], bare=["vdd"])
     x = mbc.right + ROW_GAP
     w, length, nf = finger("XMPDC")
     dummy = (w, ["vdd", ("vdd", 1), "vdd"])
@@ -713,14 +747,14 @@ def draw_vtoi(layout):
         islands.append((w, [source] + [("vcas", -1), drain, ("vcas", -1), source] * (nf // 4)
                         + ([("vcas", -1), drain] if (nf // 2) % 2 else [])))
     islands.append(dummy)
-    cascode = Row(cell, "p", x, P_ROW_TOP, length, islands, bare=["vdd"])
+    cascode = Row(cell, "p", x, p_row_top, length, islands, bare=["vdd"])
     x = cascode.right + ROW_GAP
     w, length, nf = finger("XMPD")
     sequence = ["vdd", ("vdd", 1)]
     for drain in centroid("pdiode", "pmirror", nf // 2, finger("XMPM")[2] // 2):
         sequence += ["vdd", ("pgate", -1), drain, ("pgate", -1)]
     sequence += ["vdd", ("vdd", 1), "vdd"]
-    mirror_p = Row(cell, "p", x, P_ROW_TOP, length, [(w, sequence)], bare=["vdd"])
+    mirror_p = Row(cell, "p", x, p_row_top, length, [(w, sequence)], bare=["vdd"])
     w, length, nf = finger("XMPB")
     sequence = ["vdd", ("vdd", 1)]
     for _ in range(nf // 2):
@@ -728,16 +762,19 @@ def draw_vtoi(layout):
     sequence += ["vdd", ("vdd", 1), "vdd"]
     pitch = length + 2 * GATE_CONTACT + 0.17
     diode_width = 2 * END + (nf + 2) * length + (nf + 1) * (pitch - length)
-    diode = Row(cell, "p", width - RING_X[0] - TAP - ROW_GAP - 0.6 - diode_width, P_ROW_TOP, length,
+    diode = Row(cell, "p", width - RING_X[0] - TAP - ROW_GAP - 0.6 - diode_width, p_row_top, length,
                 [(w, sequence)], bare=["vdd"])
+    if diode.left < mirror_p.right + ROW_GAP:
+        raise ValueError(f"the pmos rows run {mirror_p.right + ROW_GAP - diode.left:.2f} um into the vbp diode")
+    print(f"vtoi: {diode.left - mirror_p.right:.2f} um free left of the vbp diode")
 
     # taps and rails
     vss_y = tap_ring(cell, "p", RING_X[0], vss_low, width - RING_X[0], N_RING_Y[1], "bottom")
-    vdd_y = tap_ring(cell, "n", RING_X[0], P_RING_Y[0], width - RING_X[0], P_RING_Y[1], "top")
+    vdd_y = tap_ring(cell, "n", RING_X[0], P_RING_Y[0], width - RING_X[0], top, "top")
     for row in (men, mk, mbs, ms, md, mirror_n):
         nmos_sources(cell, row, vss_y)
     for row in (mep, mbc, cascode, mirror_p, diode):
-        pmos_sources(cell, row)
+        pmos_sources(cell, row, top)
 
     # enable inverter, its output straight up to the keeper's gate track
     en_x = men.left - 0.5
@@ -758,12 +795,12 @@ def draw_vtoi(layout):
     # cascode bias, the vdd gate up to the rail on met3
     vcas_x = to_track(cell, tracks, mbs, "vcas", t_vcas)[0]
     via(cell, vcas_x, t_vcas, "m2", "m3")
-    wire(cell, "m3", vcas_x, t_vcas, vcas_x, p_vcas, 0.3)
+    risers.run("vcas", vcas_x, t_vcas, p_vcas)
     via(cell, vcas_x, p_vcas, "m2", "m3")
     tie_x = mbs.left - 0.5
     tie_y = mbs.gate_line("vdd", 1, extra=[tie_x])
     via(cell, tie_x, tie_y, "li", "m3")
-    wire(cell, "m3", tie_x, tie_y, tie_x, vdd_y, 0.3)
+    risers.run("vdd", tie_x, tie_y, vdd_y)
     via(cell, tie_x, vdd_y, "m1", "m3")
     gate_down(cell, mbc, "vcas", -1, mbc.left - 0.5, p_vcas)
     to_track(cell, tracks, mbc, "vcas", p_vcas, [mbc.left - 0.5, vcas_x, cascode.left - 0.5])
@@ -778,17 +815,19 @@ def draw_vtoi(layout):
     to_track(cell, tracks, md, "source", t_en, [ends[0][0]])
 
     # pmos mirror and cascodes on their tracks
+    # pgate rises right of the pmos mirror, because its left gap lies over the
+    # nmos mirror's ngate riser for some finger counts.
     for net, track in (("pdiode", p_pdiode), ("pmirror", p_pmirror)):
         vias = []
         strip_to(cell, cascode, net, track, vias)
         strip_to(cell, mirror_p, net, track, vias)
         tracks.run(net, track, vias)
-    pgate_x = mirror_p.left - 0.5
+    pgate_x = mirror_p.right + 0.5
     gate_down(cell, mirror_p, "pgate", -1, pgate_x, p_pgate)
     to_track(cell, tracks, cascode, "pgate", p_pgate, [pgate_x])
     to_track(cell, tracks, md, "pgate", t_pgate, [pgate_x, mk.right])
     via(cell, pgate_x, t_pgate, "m2", "m3")
-    wire(cell, "m3", pgate_x, t_pgate, pgate_x, p_pgate, 0.3)
+    risers.run("pgate", pgate_x, t_pgate, p_pgate)
     via(cell, pgate_x, p_pgate, "m2", "m3")
 
     # nmos mirror, ngate up to the cascode drains
@@ -797,17 +836,17 @@ def draw_vtoi(layout):
     to_track(cell, tracks, mirror_n, "ngate", t_enb, [ngate_x])
     to_track(cell, tracks, cascode, "ngate", p_ngate, [ngate_x])
     via(cell, ngate_x, t_enb, "m2", "m3")
-    wire(cell, "m3", ngate_x, t_enb, ngate_x, p_ngate, 0.3)
+    risers.run("ngate", ngate_x, t_enb, p_ngate)
     via(cell, ngate_x, p_ngate, "m2", "m3")
 
     # vbp: mirror output and diode onto one met2 line out of the right edge
     vbp_x = mirror_n.right + 0.6
     to_track(cell, tracks, mirror_n, "vbp", t_en, [vbp_x])
     via(cell, vbp_x, t_en, "m2", "m3")
-    wire(cell, "m3", vbp_x, t_en, vbp_x, VBP_Y, 0.3)
+    risers.run("vbp", vbp_x, t_en, VBP_Y)
     via(cell, vbp_x, VBP_Y, "m2", "m3")
     diode_y = diode.gate_line("vbp", -1, extra=[diode.right + 0.6])
-    for x, bottom, top in diode.strips("vbp"):
+    for x, bottom, _ in diode.strips("vbp"):
         wire(cell, "m1", x, bottom, x, diode_y, M1_STRIP)
         via(cell, x, diode_y, "li", "m1")
     diode_x = diode.right + 0.6
@@ -816,16 +855,16 @@ def draw_vtoi(layout):
     via(cell, diode_x, VBP_Y, "m1", "m2")
     wire(cell, "m2", min(diode_x, vbp_x) - 0.2, VBP_Y, width, VBP_Y, 0.26)
 
-    box(cell, "boundary", 0, vss_low - NWELL, width, P_RING_Y[1] + NWELL)
+    box(cell, "boundary", 0, vss_low - NWELL, width, top + NWELL)
     cell.width = width
     cell.ports = {"en": (en_x, t_en), "vctrl": (vctrl_x, vctrl_y), "vbp": (width, VBP_Y),
-                  "vss": vss_y, "vdd": vdd_y, "bottom": vss_low}
+                  "vss": vss_y, "vdd": vdd_y, "bottom": vss_low, "top": top}
     return cell
 
 
 def draw_core(layout, ring, stage, edge, vtoi):
     cell = layout.create_cell("vco_core")
-    vss_low = vtoi.ports["bottom"]
+    vss_low, top = vtoi.ports["bottom"], vtoi.ports["top"]
     ring_width = 2 * edge.width + 3 * CELL_WIDTH
 
     # reset driver, vtoi and ring from left to right
@@ -833,7 +872,8 @@ def draw_core(layout, ring, stage, edge, vtoi):
     w, length, _ = finger("XMRN", RESET_DRIVER)
     nmos = Row(cell, "n", x, N_ROW_TOP, length, [(w, ["vss", ("en", 1), "enb"])])
     w, length, _ = finger("XMRP", RESET_DRIVER)
-    pmos = Row(cell, "p", x, P_ROW_TOP, length, [(w, ["vdd", ("en", -1), "enb"])], bare=["vdd"])
+    pmos = Row(cell, "p", x, P_ROW_TOP + top - P_RING_Y[1], length, [(w, ["vdd", ("en", -1), "enb"])],
+               bare=["vdd"])
     driver_width = nmos.right + ROW_GAP + RING_X[0] + TAP
     vtoi_x = driver_width
     ring_x = vtoi_x + vtoi.width
@@ -842,12 +882,13 @@ def draw_core(layout, ring, stage, edge, vtoi):
 
     # taps of the reset driver, rails joined to the vtoi and the ring
     vss_y = tap_ring(cell, "p", RING_X[0], vss_low, driver_width - RING_X[0], N_RING_Y[1], "bottom")
-    vdd_y = tap_ring(cell, "n", RING_X[0], P_RING_Y[0], driver_width - RING_X[0], P_RING_Y[1], "top")
+    vdd_y = tap_ring(cell, "n", RING_X[0], P_RING_Y[0], driver_width - RING_X[0], top, "top")
     nmos_sources(cell, nmos, vss_y)
-    pmos_sources(cell, pmos)
+    pmos_sources(cell, pmos, top)
     for y in (vss_y, vdd_y):
         wire(cell, "m1", driver_width - RING_X[0] - TAP, y, vtoi_x + RING_X[0] + TAP, y, TAP)
-    wire(cell, "m1", ring_x - RING_X[0] - TAP, vdd_y, ring_x + 0.3, vdd_y, TAP)
+    box(cell, "m1", ring_x - RING_X[0] - TAP, P_RING_Y[1] - TAP, ring_x - RING_X[0], top)
+    wire(cell, "m1", ring_x - RING_X[0] - TAP, stage.ports["vdd"], ring_x + 0.3, stage.ports["vdd"], TAP)
     box(cell, "m1", ring_x - RING_X[0] - TAP, vss_low, ring_x - RING_X[0], N_RING_Y[0] + TAP)
     wire(cell, "m1", ring_x - RING_X[0] - TAP, stage.ports["vss"], ring_x + 0.3, stage.ports["vss"], TAP)
 
@@ -885,7 +926,7 @@ def draw_core(layout, ring, stage, edge, vtoi):
 
     # ports
     right = ring_x + ring_width
-    label(cell, "m1", right - 5, vdd_y, "vdd")
+    label(cell, "m1", right - 5, stage.ports["vdd"], "vdd")
     label(cell, "m1", right - 5, stage.ports["vss"], "vss")
     label(cell, "m2", en_x, track, "en")
     x, y = vtoi.ports["vctrl"]
@@ -893,7 +934,7 @@ def draw_core(layout, ring, stage, edge, vtoi):
     for port in ("outp", "outn"):
         x, y = stage.ports[port]
         label(cell, "m2", ring_x + edge.width + 2 * CELL_WIDTH + x + 0.5, y, port)
-    box(cell, "boundary", 0, vss_low - NWELL, right, P_RING_Y[1] + NWELL)
+    box(cell, "boundary", 0, vss_low - NWELL, right, top + NWELL)
     return cell
 
 

@@ -7,24 +7,24 @@ XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives one keeper gate
 
 * degenerated converter
-XMD pgate vctrl source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ long, its drain follows vdd; wide for a low VGS
+* The first branch carries the vbp diode's whole current and both mirrors are one
+* to one, because the relative noise of each device falls as its current rises.
+XMD pgate vctrl source vss sky130_fd_pr__nfet_01v8 w=280 l=1 nf=14 ad=81.2 as=81.2 pd=560.58 ps=560.58 $ long, its drain follows vdd; wide for a low VGS
 * The resistor is drawn as these segments between two dummies. The kit adds a
 * head resistance and 0.247 um of body to every instance, which LVS does not see
 * when it merges series segments, so each drawn segment is its own instance here.
-XR1 source rseg1 vss sky130_fd_pr__res_high_po w=1.41 l=2.09 $ four segments of 2.09 um, 3.0 kOhm in all like one of 12 um, 67 uA at vctrl 0.9 V (tt)
-XR2 rseg1 rseg2 vss sky130_fd_pr__res_high_po w=1.41 l=2.09 $ same as XR1
-XR3 rseg2 rseg3 vss sky130_fd_pr__res_high_po w=1.41 l=2.09 $ same as XR1
-XR4 rseg3 rbottom vss sky130_fd_pr__res_high_po w=1.41 l=2.09 $ same as XR1
-XMS rbottom en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on-resistance small against the resistor
+XR1 source rseg1 vss sky130_fd_pr__res_high_po w=1.41 l=0.68 $ two segments of 0.68 um, 0.87 kOhm in all, 0.24 mA at vctrl 0.9 V (tt)
+XR2 rseg1 rbottom vss sky130_fd_pr__res_high_po w=1.41 l=0.68 $ same as XR1
+XMS rbottom en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ on-resistance small against the resistor
 
 * PMOS mirror
 * Both mirror devices sit under a cascode on the common bias vcas, so their VSD
 * is equal and does not follow vdd. At L = 0.15 um and low VSG their current moves
 * by more than 10 % per 100 mV of VSD, which a plain mirror turned into supply pushing.
-XMPD pdiode pgate vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=200.6 ps=200.6 $ VSG at most 0.93 V at ss_cold, vctrl 1.3 V
-XMPDC pgate vcas pdiode vdd sky130_fd_pr__pfet_01v8 w=140 l=0.25 nf=28 ad=40.6 as=40.6 pd=280.6 ps=280.6 $ cascode, wide for headroom under XMPD
-XMPM pmirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=200.6 ps=200.6 $ same as XMPD, one to one
-XMPC ngate vcas pmirror vdd sky130_fd_pr__pfet_01v8 w=140 l=0.25 nf=28 ad=40.6 as=40.6 pd=280.6 ps=280.6 $ same as XMPDC
+XMPD pdiode pgate vdd vdd sky130_fd_pr__pfet_01v8 w=364 l=0.15 nf=28 ad=105.6 as=105.6 pd=728.58 ps=728.58 $ VSG at most 0.93 V at ss_cold, vctrl 1.3 V
+XMPDC pgate vcas pdiode vdd sky130_fd_pr__pfet_01v8 w=504 l=0.25 nf=36 ad=146.2 as=146.2 pd=1008.58 ps=1008.58 $ cascode, wide for headroom under XMPD
+XMPM pmirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=364 l=0.15 nf=28 ad=105.6 as=105.6 pd=728.58 ps=728.58 $ same as XMPD, one to one
+XMPC ngate vcas pmirror vdd sky130_fd_pr__pfet_01v8 w=504 l=0.25 nf=36 ad=146.2 as=146.2 pd=1008.58 ps=1008.58 $ same as XMPDC
 
 * cascode bias
 * Always on, so the cascodes conduct at enable and whenever vctrl starts from 0 V.
@@ -32,14 +32,18 @@ XMBC vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 p
 XMBS vcas vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 uA
 
 * NMOS mirror
-XMND ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same L as XMNM, for matching
-XMNM vbp ngate vss vss sky130_fd_pr__nfet_01v8 w=70 l=1 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ 3.5 times XMND; long, its drain follows vdd; wide for 100 mV above VDSAT at ss_cold
+* Its gates set most of the bias start, because the PMOS mirror's output charges
+* them. 160/2 started the ring in 8.72 ns at ss_hot and 120/1.5 gave 0.5 dB more
+* phase noise at ff_cold than this size.
+XMND ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=140 l=1.75 nf=8 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ flicker noise against start-up, -85.85 dBc/Hz at ff_cold and 7.11 ns at ss_hot on the drawn core
+XMNM vbp ngate vss vss sky130_fd_pr__nfet_01v8 w=140 l=1.75 nf=8 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ same as XMND, one to one; its drain follows vdd; W/L = 80 for 100 mV above VDSAT at ss_cold
 
 * vbp diode
 XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.35 nf=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ L and current density of the ring loads, which mirror it two to one
 
 * standby keeper
 * While en is low a few microamperes hold the chain just above threshold, so vbp
-* rests near vdd - |VTP| and moves only by the loads' overdrive at enable.
-XMK pgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 5 uA
+* rests near vdd - |VTP| and moves only by the loads' overdrive at enable. The
+* keeper's current also sets how far the NMOS mirror's gates must still be charged.
+XMK pgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 9 uA, starts the ring 0.86 ns sooner at ss_hot than 0.42/8 for 1.7 times the standby current
 .ends vtoi

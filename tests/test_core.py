@@ -66,3 +66,45 @@ def test_wiring_without_capacitors_fails():
 def test_garbled_capacitor_fails():
     with pytest.raises(ValueError):
         core.wiring_ff("Cw0 outp vss 1.5f.x\n")
+
+
+NETLIST = """* vco_core, extracted by Magic
+.subckt vco_core vdd vss en vctrl outp outn
+X0 vss vss vss sky130_fd_pr__res_high_po_1p41 l=2.09
+X1 outn outp vss vss sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.58 as=0.42 ps=3.28 w=3 l=0.15
+X2 vdd vbp outp vdd sky130_fd_pr__pfet_01v8 ad=0.98 pd=7.28
++ as=0.98 ps=7.28 w=7 l=0.35
+C0 outp vss 1.5e-15
+.ends vco_core
+
+.subckt cmos_conv vdd vss en inp inn out
+XM1 out inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XM2 out inn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+.ends cmos_conv
+"""
+
+
+def test_device_count_takes_mos_and_resistors_of_the_core_only():
+    print("three devices in vco_core, one on a continuation line, two more in another cell")
+    assert core.device_count(NETLIST) == 3
+
+
+def test_device_count_of_the_other_cell():
+    assert core.device_count(NETLIST, "cmos_conv") == 2
+
+
+def test_device_count_without_the_core_fails():
+    with pytest.raises(ValueError):
+        core.device_count(NETLIST.replace("vco_core", "other_core"))
+
+
+def test_device_count_of_an_unclosed_core_fails():
+    with pytest.raises(ValueError):
+        core.device_count(NETLIST.split(".ends vco_core")[0])
+
+
+def test_device_count_of_a_hierarchical_core_fails():
+    print("a schematic core calls subcircuits and can't be counted")
+    with pytest.raises(ValueError):
+        core.device_count(NETLIST.replace("X0 vss vss vss sky130_fd_pr__res_high_po_1p41 l=2.09",
+                                          "Xbias vdd vss en vctrl vbp vtoi"))

@@ -29,7 +29,7 @@ The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the 
 
 ## Results
 
-The figures below are from the CI run (`bash .ci/run` on a clean clone) of commit ba4663f, which ran `signoff run` on signoff/bukit_clock.toml and on signoff/vco_core.toml, both ending in SIGNOFF PASS. View E is the extracted core: the benches simulate the netlist that Magic extracts from the drawn core (capacitance only), with cmos_conv and tspc_div8 as schematics with estimated wire loads. signoff prints such rows as met "on the schematic", because those two blocks are not drawn. View T is the same netlist where the specification asks for transistors, and M is the real-number model. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 85 C), with 12 fixed-seed mismatch samples at tt.
+The figures below are from the CI run (`bash .ci/run` on a clean clone) of commit ba4663f, which ran `signoff run` on signoff/bukit_clock.toml and on signoff/vco_core.toml, both ending in SIGNOFF PASS. The bias chain has since been sized for noise and drawn in wide fingers, and doc/design_notes.rst ("Noise sizing in wide fingers") gives its figures from single benches until the next full run. View E is the extracted core: the benches simulate the netlist that Magic extracts from the drawn core (capacitance only), with cmos_conv and tspc_div8 as schematics with estimated wire loads. signoff prints such rows as met "on the schematic", because those two blocks are not drawn. View T is the same netlist where the specification asks for transistors, and M is the real-number model. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 85 C), with 12 fixed-seed mismatch samples at tt.
 
 | Row | View | Limit | Typical | Worst over the corners | State |
 |---|---|---|---|---|---|
@@ -129,9 +129,8 @@ The count bench dominates, because the extracted core holds every finger as its 
 
 `signoff/pending` lists every row that is not met, with its reason and best figure. Every binding row of the specification is met. The rows still listed are stretch rows, which gate nothing:
 
-- phase_noise (at most -85 dBc/Hz at 1 MHz, an estimate) misses at -80.04 dBc/Hz (ff_cold), because the bias chain sets it. A sizing with the whole bias current in vtoi's first branch and one-to-one mirrors met it at -86.21 dBc/Hz on the drawn core in the CI run of 0999608, with every binding row held, but its 312 vtoi fingers raised CI's CPU time to 221 minutes and the start-up at ss_hot to 8.85 ns. It is recorded in doc/design_notes.rst and was not kept. A vtoi floor plan with fewer, wider fingers could keep its noise at the first cut's device count, and is not drawn.
-- The project's own bias_phase_noise (-90 dBc/Hz for the bias chain alone) misses at -80.05 dBc/Hz. Four sizings are recorded, the best at -89.8 dBc/Hz on the schematic.
-- standby_current_50ua misses at 178 to 432 uA. Moving the keeper cost 16 ns of start-up.
+- The project's own bias_phase_noise (-90 dBc/Hz for the bias chain alone) misses at -85.88 dBc/Hz (ff_cold) with the noise sizing in wide fingers, whose phase_noise meets -85 at every corner in single benches. The sizings tried are recorded in doc/design_notes.rst, the best at -89.8 dBc/Hz on the schematic.
+- standby_current_50ua misses at 122 uA (ss_hot) to 296 uA (ff_hot) in single benches, after the keeper was doubled for start-up margin. Moving the keeper cost 16 ns of start-up.
 - vbp_settle, pushing_vtoi, pushing_ring and ring_to_vtoi are budget lines of the plan's start-up and pushing budgets. They miss while the start-up, pushing and tuning rows hold.
 
 The design review and its cases are in doc/design_review.rst. Each design failure met so far is in doc/design_notes.rst with its cause and fix.
