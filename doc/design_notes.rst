@@ -630,7 +630,7 @@ Kept sizing on the drawn core
         - ss_hot
         - 0 (antiphase ratio 0.979)
 
-   A 40 ns transient of the extracted macro at ss_hot and vctrl 1.0 V, run in ngspice outside the benches, read 0.9055 GHz between 10 and 20 ns and 0.9033 GHz between 30 and 40 ns, so the trim runs keep their 10 ns of settling. The vtoi_resistor fault now makes both segments 6.8 um long in the schematic and the layout script. On a patched copy LVS still matches, and the tuning bench gives f_high 0.708 GHz at ff_hot and 0.558 GHz at tt, both below 1.1 GHz (``signoff sim ... tuning --corner C --samples 0 -j 1`` in the patched copy).
+   A 40 ns transient of the extracted macro at ss_hot and vctrl 1.0 V, run in ngspice outside the benches, read 0.9055 GHz between 10 and 20 ns and 0.9033 GHz between 30 and 40 ns, so the trim runs keep their 10 ns of settling. The vtoi_resistor fault now makes both segments 6.8 um long in the schematic and the layout script. On a patched copy LVS still matches, and the tuning bench gives f_high 0.708 GHz at ff_hot and 0.558 GHz at tt, both below 1.1 GHz, and the model bench gives model_f_high 0.710 GHz at ff_hot (``signoff sim ... tuning`` and ``model`` with ``--corner C --samples 0 -j 1`` in the patched copy). With the reset_polarity fault patched into another copy, the start-up bench latched at ss_cold and ff_cold (vctrl 0.9 V), so no_latch still catches it.
 
 CPU time
    The count bench at tt (vctrl 0.9 and 1.3 V) took 629 CPU seconds of user time with the wide fingers and 570 with the first cut, of which ngspice's analysis times were 231.6 and 392.7 s against 223.5 and 342.4 s. Both were run at the same time with ``/usr/bin/time`` on ``signoff sim signoff/bukit_clock.toml count --corner tt --samples 0 -j 1``, one in this working copy and one in an export of 2d1a2d6. The narrow noise sizing took 902 CPU seconds against 577 for the first cut in the earlier side-by-side runs ("Noise sizing not kept"), so the wide fingers bring the count bench from 56 % over the first cut to 10 %.
