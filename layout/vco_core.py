@@ -513,6 +513,7 @@ VTOI = {
     "XMBC": (1, 0.35, 1), "XMBS": (0.42, 4, 1),
     "XMND": (140, 1.75, 8), "XMNM": (140, 1.75, 8),
     "XMPB": (28, 0.35, 4), "XMK": (0.42, 4, 1),
+    "XMCM": (40, 2.8, 8),
 }
 RESET_DRIVER = {"XMRP": (1, 0.15, 1), "XMRN": (0.5, 0.15, 1)}
 
@@ -537,6 +538,9 @@ TRACK_WIDTH = 0.26
 # stage one's reset is driven by this net of the reset driver
 STAGE_ONE_RESET = "enb"
 
+# the supply compensation gate sits on this side of the pmos mirror
+COMPENSATED = "pmirror"
+
 
 def finger(name, table=VTOI):
     width, length, fingers = table[name]
@@ -547,7 +551,7 @@ def finger(name, table=VTOI):
 # ring's. The pmos rows and their well grow upwards and the nmos rows downwards,
 # which leaves every track and the vbp feed where the ring expects them.
 PMOS = ("XMEP", "XMBC", "XMPDC", "XMPC", "XMPD", "XMPM", "XMPB")
-NMOS = ("XMEN", "XMK", "XMBS", "XMS", "XMD", "XMND", "XMNM")
+NMOS = ("XMEN", "XMK", "XMBS", "XMS", "XMD", "XMND", "XMNM", "XMCM")
 
 
 def vtoi_top():
@@ -728,7 +732,10 @@ def draw_vtoi(layout):
         sequence += ["vss", ("ngate", 1), drain, ("ngate", 1)]
     sequence += ["vss", ("vss", -1), "vss"]
     mirror_n = Row(cell, "n", md.right + ROW_GAP, N_ROW_TOP, length, [(w, sequence)])
-    width = mirror_n.right + 2 * ROW_GAP + RING_X[0] + TAP
+    w, length, nf = finger("XMCM")
+    sequence = ["vss"] + [(COMPENSATED, 1), "vss"] * nf
+    compensation = Row(cell, "n", mirror_n.right + 2 * ROW_GAP, N_ROW_TOP, length, [(w, sequence)])
+    width = compensation.right + 2 * ROW_GAP + RING_X[0] + TAP
 
     # pmos row, left to right, the vbp diode at the far right
     top = vtoi_top()
@@ -771,7 +778,7 @@ def draw_vtoi(layout):
     # taps and rails
     vss_y = tap_ring(cell, "p", RING_X[0], vss_low, width - RING_X[0], N_RING_Y[1], "bottom")
     vdd_y = tap_ring(cell, "n", RING_X[0], P_RING_Y[0], width - RING_X[0], top, "top")
-    for row in (men, mk, mbs, ms, md, mirror_n):
+    for row in (men, mk, mbs, ms, md, mirror_n, compensation):
         nmos_sources(cell, row, vss_y)
     for row in (mep, mbc, cascode, mirror_p, diode):
         pmos_sources(cell, row, top)
@@ -839,8 +846,18 @@ def draw_vtoi(layout):
     risers.run("ngate", ngate_x, t_enb, p_ngate)
     via(cell, ngate_x, p_ngate, "m2", "m3")
 
+    # compensation gate, up to its side of the pmos mirror
+    compensated_x = compensation.left - 0.6
+    gate_down(cell, compensation, COMPENSATED, 1, compensated_x, t_vcas)
+    tracks.run(COMPENSATED, t_vcas, [compensated_x])
+    via(cell, compensated_x, t_vcas, "m2", "m3")
+    compensated_track = P_TRACKS[["pdiode", "pmirror"].index(COMPENSATED)]
+    risers.run(COMPENSATED, compensated_x, t_vcas, compensated_track)
+    via(cell, compensated_x, compensated_track, "m2", "m3")
+    tracks.run(COMPENSATED, compensated_track, [compensated_x] + [x for x, _, _ in mirror_p.strips(COMPENSATED)])
+
     # vbp: mirror output and diode onto one met2 line out of the right edge
-    vbp_x = mirror_n.right + 0.6
+    vbp_x = compensation.right + 0.6
     to_track(cell, tracks, mirror_n, "vbp", t_en, [vbp_x])
     via(cell, vbp_x, t_en, "m2", "m3")
     risers.run("vbp", vbp_x, t_en, VBP_Y)

@@ -26,6 +26,14 @@ XMPDC pgate vcas pdiode vdd sky130_fd_pr__pfet_01v8 w=504 l=0.25 nf=36 ad=146.2 
 XMPM pmirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=364 l=0.15 nf=28 ad=105.6 as=105.6 pd=728.58 ps=728.58 $ same as XMPD, one to one
 XMPC ngate vcas pmirror vdd sky130_fd_pr__pfet_01v8 w=504 l=0.25 nf=36 ad=146.2 as=146.2 pd=1008.58 ps=1008.58 $ same as XMPDC
 
+* supply compensation
+* vbp and ngate carry capacitance to the rail that they are not referenced to, so
+* a fast rise of vdd lifts the loads' VSG above its static share. XMCM takes the
+* charge that vbp needs out of the cascode's output, which keeps the bias chain's
+* supply term flat to about 70 MHz. It must sit on pmirror: on pdiode it adds to
+* the error instead.
+XMCM vss pmirror vss vss sky130_fd_pr__nfet_01v8 w=40 l=2.8 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 112 um2, about 0.9 pF; 0.75 pF under-corrects at 10 MHz, 1.0 pF over-corrects at 130 MHz
+
 * cascode bias
 * Always on, so the cascodes conduct at enable and whenever vctrl starts from 0 V.
 XMBC vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VSG near 1.2 V, leaves about 0.2 V VSD on the mirror
