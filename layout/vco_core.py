@@ -510,10 +510,10 @@ VTOI = {
     "XMD": (280, 1, 14), "XMS": (40, 0.15, 2),
     "XMPD": (364, 0.15, 28), "XMPM": (364, 0.15, 28),
     "XMPDC": (504, 0.25, 36), "XMPC": (504, 0.25, 36),
-    "XMBC": (1, 0.35, 1), "XMBS": (0.42, 4, 1),
+    "XMBC": (10, 0.35, 2), "XMBS": (4.2, 4, 1),
     "XMND": (140, 1.75, 8), "XMNM": (140, 1.75, 8),
     "XMPB": (28, 0.35, 4), "XMK": (0.42, 4, 1),
-    "XMCM": (40, 2.8, 8),
+    "XMCM": (48, 2.8, 8),
 }
 RESET_DRIVER = {"XMRP": (1, 0.15, 1), "XMRN": (0.5, 0.15, 1)}
 
@@ -744,8 +744,9 @@ def draw_vtoi(layout):
     w, length, _ = finger("XMEP")
     mep = Row(cell, "p", x, p_row_top, length, [(w, ["vdd", ("en", -1), "enb"])], bare=["vdd"])
     x = mep.right + ROW_GAP
-    w, length, _ = finger("XMBC")
-    mbc = Row(cell, "p", x, p_row_top, length, [(w, ["vdd", ("vcas", -1), "vcas"])], bare=["vdd"])
+    w, length, nf = finger("XMBC")
+    sequence = ["vdd"] + [("vcas", -1), "vcas", ("vcas", -1), "vdd"] * (nf // 2)
+    mbc = Row(cell, "p", x, p_row_top, length, [(w, sequence)], bare=["vdd"])
     x = mbc.right + ROW_GAP
     w, length, nf = finger("XMPDC")
     dummy = (w, ["vdd", ("vdd", 1), "vdd"])

@@ -32,12 +32,12 @@ XMPC ngate vcas pmirror vdd sky130_fd_pr__pfet_01v8 w=504 l=0.25 nf=36 ad=146.2 
 * charge that vbp needs out of the cascode's output, which keeps the bias chain's
 * supply term flat to about 70 MHz. It must sit on pmirror: on pdiode it adds to
 * the error instead.
-XMCM vss pmirror vss vss sky130_fd_pr__nfet_01v8 w=40 l=2.8 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 112 um2, about 0.9 pF; 0.75 pF under-corrects at 10 MHz, 1.0 pF over-corrects at 130 MHz
+XMCM vss pmirror vss vss sky130_fd_pr__nfet_01v8 w=48 l=2.8 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 134 um2, about 1.06 pF, swept from 40 to 56 um on the extracted core at tt
 
 * cascode bias
 * Always on, so the cascodes conduct at enable and whenever vctrl starts from 0 V.
-XMBC vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VSG near 1.2 V, leaves about 0.2 V VSD on the mirror
-XMBS vcas vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 uA
+XMBC vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VSG near 1.2 V, leaves about 0.2 V VSD on the mirror; wide for the current below
+XMBS vcas vdd vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=4 nf=1 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ about 120 uA at tt, so vcas follows vdd and XMCM's charge settles within 10 ns of enable
 
 * NMOS mirror
 * Its gates set most of the bias start, because the PMOS mirror's output charges
