@@ -17,7 +17,7 @@ STOP = FIRST + 4 * HOLD
 SETTLED_SPAN = 6e-9
 LEAST_SETTLED = 4
 
-SAVED = ["v(clk)", "v(vdd)"]
+SAVED = ["v(clk)", "v(vdd)", "v(xdut.ringp)", "v(xdut.ringn)"]
 NAMES = ("up", "up_return", "down", "down_return")
 
 
@@ -86,20 +86,23 @@ def main():
     # steps at the trimmed vctrl
     body = trim.circuit(vctrl, vdd, STOP, SAVED, supply=supply(vdd))
     waves = spice.simulate("step", body, SAVED)
-    edges = wave.crossings(waves["time"], waves["v(clk)"], vdd / 2, "rise")
-    try:
-        values = deviations(edges, steps(), STOP)
-    except ClockStopped as stopped:
-        # A clock lost after a step is the worst outcome this row can see, and a
-        # planted fault must fail the row by its figure, not by a crash.
-        print(f"note: {stopped}, so worst_pct is printed as 100")
-        print(f"trim_vctrl_v = {vctrl:.4f}")
-        print("worst_pct = 100")
-        return 0
-
+    time = waves["time"]
     print(f"trim_vctrl_v = {vctrl:.4f}")
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
+
+    # read clk, then the ring's own crossings, which leave the converter's delay out
+    places = (("", wave.crossings(time, waves["v(clk)"], vdd / 2, "rise")),
+              ("ring_", wave.crossings(time, waves["v(xdut.ringp)"] - waves["v(xdut.ringn)"], 0.0, "rise")))
+    for prefix, edges in places:
+        try:
+            values = deviations(edges, steps(), STOP)
+        except ClockStopped as stopped:
+            # A clock lost after a step is the worst outcome this row can see, and a
+            # planted fault must fail the row by its figure, not by a crash.
+            print(f"note: {prefix or 'clk '}{stopped}, so {prefix}worst_pct is printed as 100")
+            print(f"{prefix}worst_pct = 100")
+            continue
+        for name, value in values.items():
+            print(f"{prefix}{name} = {value:.4f}")
     return 0
 
 

@@ -32,7 +32,7 @@ XMPC ngate vcas pmirror vdd sky130_fd_pr__pfet_01v8 w=504 l=0.25 nf=36 ad=146.2 
 * charge that vbp needs out of the cascode's output, which keeps the bias chain's
 * supply term flat to about 70 MHz. It must sit on pmirror: on pdiode it adds to
 * the error instead.
-XMCM vss pmirror vss vss sky130_fd_pr__nfet_01v8 w=48 l=2.8 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 134 um2, about 1.06 pF, swept from 40 to 56 um on the extracted core at tt
+XMCM vss pmirror vss vss sky130_fd_pr__nfet_01v8 w=44 l=2.8 nf=8 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ 123 um2, about 1.0 pF; on the extracted core 40 um left 4.3 ps at 37 MHz and 48 um 5.2 ps at 130 MHz (tt)
 
 * cascode bias
 * Always on, so the cascodes conduct at enable and whenever vctrl starts from 0 V.
