@@ -17,11 +17,8 @@ AMPLITUDE = 0.010
 # figures per 10 mV of ripple
 REFERENCE = 0.010
 
-# The noise-sized bias chain still moves the ring's period by about 1 % from 20
-# to 40 ns after enable (ngate carries the NMOS mirror's large gates), which a
-# quadratic drift term does not take up, so the ripple starts at 40 ns.
-RIPPLE_START = 40e-9
-STOP = 240e-9
+RIPPLE_START = 20e-9
+STOP = 220e-9
 
 # The fit starts 10 ns after the ripple, so that the bias chain's response to the
 # ripple's onset has died away. The drift term takes up what is left.

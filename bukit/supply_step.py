@@ -8,8 +8,7 @@ from . import pushing, spice, trim, wave
 
 HEIGHT = 0.100
 EDGE = 100e-12
-# The first step waits until the bias chain has settled, about 40 ns after enable.
-FIRST = 40e-9
+FIRST = 20e-9
 HOLD = 10e-9
 STOP = FIRST + 4 * HOLD
 

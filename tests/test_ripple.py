@@ -138,7 +138,7 @@ def test_clock_too_slow_for_the_highest_tone_fails():
 def test_node_ripple_reads_each_tone():
     print("three tones of 10, 8 and 6 mV on 1.8 V, sampled unevenly")
     rng = numpy.random.default_rng(3)
-    time = numpy.sort(rng.uniform(0, 240e-9, 40000))
+    time = numpy.sort(rng.uniform(0, 220e-9, 40000))
     depths = {"10mhz": 0.010, "37mhz": 0.008, "130mhz": 0.006}
     values = 1.8 + sum(numpy.where(time >= START, depth * numpy.sin(2 * math.pi * HERTZ[name] * (time - START) + 1.0), 0)
                        for name, depth in depths.items())
@@ -153,8 +153,8 @@ def test_supply_puts_three_sines_in_series_ahead_of_the_resistor():
     assert lines[0] == "Vsupply vdd_dc 0 {vdd}"
     assert [line.split()[1:3] for line in lines[1:]] == [["vdd_tone1", "vdd_dc"], ["vdd_tone2", "vdd_tone1"],
                                                           ["vdd_source", "vdd_tone2"]]
-    assert "SIN(0 0.01 1.07e+07 40n)" in lines[1]
-    assert "SIN(0 0.01 1.319e+08 40n)" in lines[3]
+    assert "SIN(0 0.01 1.07e+07 20n)" in lines[1]
+    assert "SIN(0 0.01 1.319e+08 20n)" in lines[3]
 
 
 def test_tones_are_not_multiples_of_one_another():

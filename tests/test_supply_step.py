@@ -91,5 +91,5 @@ def test_supply_steps_up_back_down_and_back():
     words = lines[1][lines[1].index("(") + 1:-1].split()
     times = [float(word.rstrip("n")) for word in words[0::2]]
     levels = [float(word) for word in words[1::2]]
-    assert times == pytest.approx([0, 40, 40.1, 50, 50.1, 60, 60.1, 70, 70.1])
+    assert times == pytest.approx([0, 20, 20.1, 30, 30.1, 40, 40.1, 50, 50.1])
     assert levels == pytest.approx([0, 0, 0.1, 0.1, 0, 0, -0.1, -0.1, 0])
