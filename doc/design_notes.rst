@@ -560,8 +560,11 @@ Every ripple row and the step row are missed at every corner, and ``signoff/pend
 
 The fit was checked at tt with the bench's deck run outside the bench on the working copy of dbb90cf. With a 2 ps step it read 18.29, 17.65 and 13.08 ps, and with 5 mV tones 18.24, 17.66 and 13.07 ps per 10 mV, so neither the step nor the depth moves a figure by more than 1 %. Starting the fit anywhere from 21 to 50 ns, or ending it at 200 ns, moved no figure by more than 0.1 ps, and the drift term changes nothing there. The period modulation read directly from the clk periods agrees with w_i times the fitted error. At ss_hot, where the ring settles last, the period moves by 0.11 % over the 8 ns before the ripple, and the fitted drift changes it by 0.002 ps over the 190 edges. The largest residual, 0.91 ps at ss_cold, holds mostly the intermodulation product at 26.6 MHz (37.3 - 10.7 MHz), 0.57 ps, which lies on no tone.
 
+Steps from the nominal supply
+   The step runs above started from each corner's own supply, so at ss_cold and ss_hot the down step left the 1.7 to 1.9 V operating range. The ``supply_step`` bench now trims at 1.8 V and steps from 1.8 V at every corner, like the pushing row, so that both steps stay within the range. On the same design (runs of ``signoff sim signoff/bukit_clock.toml supply_step --corner C`` on the working copy that became 5a05940) the worst clk period then moved by 7.88 % at tt, 11.89 % at ss_cold, 7.19 % at ss_hot, 9.21 % at ff_cold and 7.08 % at ff_hot, and no cycle was dropped. The same runs of ``pushing_terms``, which now also runs the fixed-VSG ring under the ripple tones, gave 14.19, 5.28 and 3.68 ps per 10 mV at clk at tt, and 13.76, 3.97 and 1.22 ps at the ring's own crossings.
+
 Converter drops a cycle after a supply step at ss_cold
-   At ss_cold the down step takes the supply from 1.7 to 1.6 V, below the operating range, as a droop of the shared supply would. In a run of the step deck with the converter's nodes saved (working copy of dbb90cf, outside the benches), the ring kept its full differential swing through the step. For about 2 ns after it, the converter's amplifier outputs (``side1``, ``side2``) swung only between about 0.4 and 1.35 V, ``rail1`` and ``rail2`` did not complete a transition, and clk stayed low for one ring cycle, a period of 2.38 ns. The shared bias node moved from 0.76 to 0.72 V over the step. This is not fixed yet, and the ``supply_step`` row reads it as 136.8 %.
+   At ss_cold the down step takes the supply from 1.7 to 1.6 V, below the operating range, as a droop of the shared supply would. In a run of the step deck with the converter's nodes saved (working copy of dbb90cf, outside the benches), the ring kept its full differential swing through the step. For about 2 ns after it, the converter's amplifier outputs (``side1``, ``side2``) swung only between about 0.4 and 1.35 V, ``rail1`` and ``rail2`` did not complete a transition, and clk stayed low for one ring cycle, a period of 2.38 ns. The shared bias node moved from 0.76 to 0.72 V over the step. This is not fixed. The ``supply_step`` row now steps from 1.8 V, and a droop of the supply below 1.7 V, outside the operating range, can still cost one clk cycle at ss_cold. The datasheet says so.
 
 Noise sizing in wide fingers
 ----------------------------
@@ -735,3 +738,254 @@ CPU time
 
 Risers of the vtoi shorted
    When the keeper was shortened from 8 to 4 um, the nmos row moved 4 um left, and the ngate riser in the gap left of the NMOS mirror came to lie under the pgate riser in the gap left of the PMOS mirror. Both run on met3 across the tracks, so LVS saw pgate and ngate as one net. pgate now rises right of the PMOS mirror, and the layout script checks every met3 riser of the vtoi against the others and stops on a clash.
+
+
+Supply rejection
+----------------
+
+The P/N sizing of the delay cell cancels the ring's own supply term against the bias chain's, but only statically. With a ripple on vdd the bias chain's term grows with frequency, because vbp and ngate carry capacitance to the rail that they are not referenced to (vbp to vss through the NMOS mirror's drain, the loads' overlap and the wiring, ngate to vdd through the PMOS cascode's drain junction in the n-well). A fast rise of vdd has to charge that capacitance through the vbp diode, and the loads' VSG takes a larger share of the ripple than at DC. The clk time-interval error that this makes is flat in frequency, while the ring's own term at a fixed VSG falls as 1/f, so the static cancellation is lost by 10 MHz.
+
+vtoi now carries a compensation gate, ``XMCM``, from ``pmirror`` (the output side of the PMOS mirror, between XMPM and its cascode) to vss. As vdd rises, pmirror follows it, and XMCM's charging current is taken from the current that the cascode passes to the NMOS mirror. The NMOS mirror then sinks less from vbp for as long as vbp's own capacitance needs charge, so the loads' VSG keeps its static share. The gate must sit on pmirror. On ``pdiode``, the diode side of the same mirror, its charge raises the bias current instead. pmirror follows vcas, so the cascode bias now runs at about 120 uA (XMBC 10/0.35, XMBS 4.2/4 um) to follow a fast supply change. XMCM moves with pmirror at enable and delays the bias start, so the keeper on pgate went from 0.42/8 to 0.42/4 um, which holds the chain at about twice the current while en is low.
+
+.. list-table:: Devices added or changed in vtoi
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Connects
+     - Reason
+   * - XMCM, nfet_01v8
+     - 48/2.8, nf 8
+     - gate on pmirror, source, drain and body on vss
+     - about 1.06 pF of gate (134 um2), the compensation
+   * - XMBC, pfet_01v8
+     - 10/0.35, nf 2 (was 1/0.35)
+     - vcas diode from vdd
+     - ten times the current at the same VSG
+   * - XMBS, nfet_01v8
+     - 4.2/4 (was 0.42/4)
+     - drain vcas, gate vdd, source vss
+     - about 120 uA
+   * - XMK, nfet_01v8
+     - 0.42/4 (was 0.42/8)
+     - drain pgate, gate enb, source vss
+     - start-up time at ss_hot
+
+You can read the chain's supply term in an AC run of vtoi into the six loads with their drains held at mid-swing and 1 V of AC on vdd. The table gives the part of the ripple that reaches the loads' VSG at tt and vctrl 1.0175 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple
+     - Noise-sized chain
+     - With XMCM and the 120 uA cascode bias
+   * - DC
+     - 2.55 %
+     - 2.57 %
+   * - 10 MHz
+     - 3.40 %
+     - 2.56 %
+   * - 37.6 MHz
+     - 8.36 %
+     - 2.47 %
+   * - 70.8 MHz
+     - 14.46 %
+     - 2.28 %
+   * - 133 MHz
+     - 23.40 %
+     - 4.40 %
+
+Runs
+   The figures of this section are schematic figures. They were run on the working copy of commit 2d1a2d6 with the noise sizing of vtoi and its NMOS pair at 120/1.5 um, the core simulated as a schematic, and estimated wire loads of 18 fF on each ring node and 20 fF on vbp in ``vco_ring``. The ``ripple`` and ``supply_step`` benches are those of commit dbb90cf, checked out into the working copy, and every bench was run as ``signoff sim signoff/bukit_clock.toml BENCH --corner C --samples 0 --out build/sup/...``. Attempts 1 to 3 came before those benches and were measured with a script outside the project's benches, run the same way. It adds 10 mV tones at 10, 37 and 130 MHz from 25 ns, fits the clk edges from 40 to 240 ns, and steps vdd by 100 mV from 40 ns on, with the settled period taken after each step. Its base figures at tt agree with the ``ripple`` bench within 0.15 ps. The limits are the project's own rows: at most 6, 4 and 4 ps per 10 mV at 10.7, 37.3 and 131.9 MHz, the worst period after a 100 mV step within 4 %, and start-up at most 8 ns at ss_hot.
+
+Base
+   The noise-sized chain gives 19.50, 18.74 and 14.15 ps per 10 mV at tt (``ripple``). With vbp held at its VSG of 1.2821 V below vdd, the ring alone gives 17.92, 5.93 and 3.79 ps at clk and 17.58, 4.78 and 1.44 ps at its own crossings (script, 10, 37 and 130 MHz). The difference is the converter's delay, which moves clk by about 3 ps per 10 mV at every tone. ``pushing_terms`` at tt gives +1.43 %/100mV for the bias current and -1.10 for the ring at a fixed VSG.
+
+Attempts
+   Attempt 1 was chosen from ideal capacitors on pmirror at tt (script, in ps per 10 mV at 10, 37 and 130 MHz). 0.75 pF gave 6.87, 4.58 and 4.73, 0.85 pF 5.23, 2.68 and 4.88, 1.0 pF 2.92, 0.37 and 6.05, and 1.25 pF 2.59, 4.98 and 9.20. A larger capacitor over-corrects at 130 MHz, because its charge reaches vbp only through the NMOS mirror's gates, about 2 pF, with a growing lag. Two other placements were worse: 1.0 pF on pmirror behind 1 kOhm gave 2.52, 4.57 and 12.31, and 0.65 pF from vdd to the degenerated NMOS's source, which passes the pgate pole as well, gave 6.35, 6.66 and 10.60.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Ripple at tt, ps per 10 mV
+        - Step at tt
+        - startup at ss_hot, vctrl 0.9 V
+      * - base
+        - noise sizing, NMOS pair 120/1.5 um
+        - 19.50, 18.74, 14.15 (19.60, 18.77, 14.29 script)
+        - 8.42 % (9.38 % script)
+        - 7.69 ns
+      * - 1
+        - XMCM 40/2.8 um on pmirror
+        - 4.66, 2.01, 5.08 (script)
+        - 5.51 % (script)
+        - 8.58 ns
+      * - 2
+        - as 1, keeper 0.42/4 um
+        - as 1 (script); the ``ripple`` bench refused its fit
+        - 7.22 %
+        - 7.56 ns
+      * - 3
+        - as 2, XMCB 36/3.5 um pfet from vbp to vdd, about 1 pF
+        - 4.21, 1.47, 5.04 (script)
+        - 5.15 % (script)
+        - 7.99 ns
+      * - 4
+        - as 2, cascode bias at about 120 uA
+        - 5.91, 5.50, 3.35
+        - 5.56 %
+        - 7.34 ns
+      * - 5, kept
+        - as 4, XMCM 48/2.8 um
+        - 3.13, 2.78, 3.59
+        - 5.84 %
+        - 7.45 ns
+
+   Attempt 2 runs the same circuit as attempt 1 while en is high, because the keeper is off then. Its script figures at tt are those of attempt 1. The ``ripple`` bench refused its fit at tt, with 1.78 ps RMS left against a largest tone of 5.42 ps, and at ss_hot, because the clk period was still settling (see the design failure below). Attempt 3 gained 0.45 ps at 10 MHz and 0.36 points of the step, and left 0.01 ns of the start-up aim, so XMCB was not kept. In attempt 4 the stiffer vcas made XMCM weaker, and its width was swept again with ``ripple`` at tt: 40 um gave 5.91, 5.50 and 3.35 ps, 46 um 3.83, 3.45 and 3.33, 48 um 3.13, 2.78 and 3.59, 49 um 2.79, 2.45 and 3.76, 52 um 1.77, 1.52 and 4.38, and 60 um 1.17, 1.76 and 6.52.
+
+   The start-up budget gets one line for each capacitor, as its C dV / I at ss_hot and vctrl 0.9 V. XMCM cost 0.89 ns in attempt 1, and the keeper at twice the current bought back 1.02 ns. XMCB would move with vbp by 0.32 V (0.851 to 0.536 V), about 2 ns at the diode's current, and cost 0.43 ns measured, because the NMOS mirror overshoots its final current at enable. The 120 uA cascode bias gave back 0.2 ns. With the keeper at 0.42/8 the kept sizing starts in 8.54 ns.
+
+Attempt 5 at the corners
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Base
+        - Attempt 5
+        - Limit
+      * - ``ripple``, ps per 10 mV at 10.7, 37.3, 131.9 MHz
+        - tt
+        - 19.50, 18.74, 14.15
+        - 3.13, 2.78, 3.59
+        - 6, 4, 4
+      * - ``ripple``
+        - ss_cold
+        -
+        - 16.24, 15.63, 14.48
+        - 6, 4, 4
+      * - ``ripple``
+        - ss_hot
+        - 22.50, 20.13, 14.32
+        - 10.95, 5.07, 6.30
+        - 6, 4, 4
+      * - ``ripple``
+        - ff_cold
+        - 20.89, 17.94, 13.49
+        - 9.62, 3.22, 1.53
+        - 6, 4, 4
+      * - ``ripple``
+        - ff_hot
+        -
+        - 3.82, 0.90, 3.81
+        - 6, 4, 4
+      * - ``supply_step``
+        - tt, ss_hot, ff_cold
+        - 8.42 % at tt
+        - 5.84, 7.16, 3.57 %
+        - 4 %
+      * - f_low, f_high
+        - ss_cold
+        -
+        - 0.0207, 1.295 GHz
+        - f_high at least 1.1 GHz
+      * - f_low, f_high
+        - ff_hot
+        -
+        - 0.186, 1.832 GHz
+        - f_low at most 0.7 GHz
+      * - startup at vctrl 0.9, 1.3 V, no_latch
+        - ss_hot
+        - 7.69, 4.70 ns, 0
+        - 7.45, 4.58 ns, 0
+        - 8 ns (own), 10 ns, 0
+      * - ramp_start
+        - tt
+        -
+        - 0
+        - 0
+      * - pushing
+        - ff_cold, ss_hot
+        -
+        - 0.609, 0.634 %/100mV
+        - at most 1.5
+      * - duty
+        - ff_hot
+        -
+        - 48.24 %
+        - 45 to 55 %
+      * - headroom (degenerated, mirror, load)
+        - ss_cold
+        -
+        - 181.5, 112.3, 476.0 mV
+        - at least 100 mV
+      * - supply_current
+        - tt
+        -
+        - 5.25 mA
+        - at most 8 mA
+      * - standby_current
+        - ff_cold
+        - 164 uA
+        - 433 uA
+        - none (stretch 50 uA)
+
+   The standby current grows by the doubled keeper, multiplied by the chain's gain (291 uA at ff_cold in attempt 2), and by the cascode bias, which is always on.
+
+What is still missed
+   The kept sizing meets the ripple rows at tt and ff_hot. At the other corners the clk figures miss where the converter's delay or the static residual of the cancellation adds to the bias chain's term.
+
+   The converter's delay falls as vdd rises and moves clk by a time-interval error that is flat in frequency, with the edges early while the supply is high, about 3 ps per 10 mV at tt and 13 to 15 ps at ss_cold. At ss_cold the ``ripple`` bench gives in-phase parts of -16.1, -15.6 and -14.4 ps, almost the whole figure, and the script's ring crossings with attempt 2 gave 2.67, 0.39 and 2.89 ps there. The fixed-VSG ring at ss_cold (vbp 1.3469 V below vdd) gives 30.09, 16.73 and 15.43 ps at clk against 25.95, 7.04 and 2.10 ps at its crossings. The converter also sets most of the step figure, because its delay changes at once while the bias chain answers over a few periods. The worst period is the first one after the step.
+
+   At ss_hot and ff_cold the 10.7 MHz tone sees the static residual. The ``pushing_terms`` bench on attempt 2 gives a bias term of +1.18 to +1.78 %/100mV and a ring term of -0.80 to -1.51 over the corners, with the bias term largest and the ring term smallest at ff_cold. Their raw sum is +0.98 at ff_cold and -0.33 at ss_hot, of opposite sign as the error's phase in the script's runs shows (105 degrees at ff_cold, -120 at ss_hot), and 6 ps at 10.7 MHz allows a period modulation of only 0.40 %/100mV. The quadrature part, which a static term makes at this tone, is about 9.5 ps at ff_cold and 9.8 ps at ss_hot. Holding it at every corner needs both static terms smaller, a bias current flatter in vdd and a ring that cancels at a fixed VSG, which none of the attempts changed.
+
+   A regulator for the ring and the converter, the plan's next step, would take the converter's term and the static residual together.
+
+Design failures
+   Slow settling with XMCM. With the cascode bias at 10 uA (attempt 2), the clk period at tt settled from 997 to 1013 ps only about 40 ns after enable, while the base holds its period from about 10 ns. vcas, a 10 uA node under about 2 pF of cascode gates, recovered slowly from pmirror's move through XMCM. The ``ripple`` bench then refused its fit at tt and ss_hot, and ``supply_step``, which takes the settled period before its first step at 20 ns, read 7.22 % at tt. The cascode bias now runs at about 120 uA, and the period holds within 0.2 % from 10 ns on.
+
+   Start-up with XMCM. XMCM moves with pmirror at enable and delayed start-up at ss_hot from 7.69 to 8.58 ns. The keeper at 0.42/4 um holds the chain higher while en is low, at the cost of standby current.
+
+Supply compensation on the drawn core
+-------------------------------------
+
+XMCM and the 120 uA cascode bias were drawn into ``layout/vco_core.py`` on the noise-sized chain of the section "Noise sizing in wide fingers", whose NMOS mirror is 140/1.75 um rather than the 120/1.5 um of the schematic attempts above. XMCM is a row of eight 5.5/2.8 um fingers right of the NMOS mirror, with its gate taken up to the pmirror track on met3. The larger mirror gates change the charge that XMCM has to match, so its width was swept again with ``ripple`` on the extracted core. The table gives the clk figures and, after the bar, the figures at the ring's own crossings, in ps per 10 mV at 10.7, 37.3 and 131.9 MHz. Each figure is one run of ``signoff sim signoff/bukit_clock.toml ripple --corner C`` on commit 83f28d2 (48 um) or on a copy of it with the width changed in the schematic and the layout script alike. The bench then started the ripple at 40 ns, and it now starts at 20 ns again, because with the 120 uA cascode bias the clk period holds within 0.2 % from 10 ns on at tt, ss_cold and ss_hot (the same runs, read over 5 ns windows).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - XMCM 40/2.8 um
+     - XMCM 44/2.8 um, kept
+     - XMCM 48/2.8 um
+   * - tt
+     - 4.74, 4.26, 3.83 | 1.82, 1.41, 1.69
+     - 3.29, 2.88, 4.38 | 0.48, 0.05, 2.89
+     - 1.89, 1.65, 5.22 | 1.21, 1.50, 4.14
+   * - ss_cold
+     - 17.53, 16.65, 15.15 | 4.53, 2.71, 1.31
+     - 16.17, 15.35, 15.11 | 3.75, 1.43, 2.21
+     - 14.84, 14.07, 15.21 | 3.41, 0.89, 3.38
+   * - ss_hot
+     - 11.75, 5.86, 6.56 | 10.36, 2.85, 3.37
+     - 11.26, 5.06, 7.28 | 10.39, 3.18, 4.53
+     - 10.95, 4.64, 8.16 | 10.62, 4.08, 5.73
+   * - ff_cold
+     - 10.40, 4.83, 1.32 | 9.96, 4.02, 0.40
+     - 9.82, 3.62, 1.87 | 9.59, 3.18, 1.63
+     - 9.43, 2.66, 2.93 | 9.44, 2.87, 2.90
+   * - ff_hot
+     - 4.37, 2.30, 2.92 | 3.83, 1.58, 2.27
+     - 3.60, 0.93, 4.00 | 3.54, 1.30, 3.52
+     - 3.36, 0.98, 5.16 | 3.85, 2.30, 4.76
+
+A wider XMCM lowers the 10.7 MHz figure and raises the 131.9 MHz one at every corner. 44 um keeps the ring's own crossings within 4.6 ps at 37.3 and 131.9 MHz at every corner and meets all three clk rows at tt and ff_hot, so it was kept. The 10.7 MHz figure at ss_hot and ff_cold is the static residual described above, almost all of it at the ring's crossings too, and at ss_cold the converter's delay sets every tone.
+
+The copy with XMCM at 44 um, with the ring read added to the step bench as in 523e642 and its first step then at 40 ns, gave these ``supply_step`` figures, as the worst clk period and, in parentheses, the worst ring period (``ring_worst_pct``), after the steps from 1.8 V: 5.93 % (3.02 %) at tt, 12.81 % (2.87 %) at ss_cold, 6.49 % (2.81 %) at ss_hot, 5.67 % (2.38 %) at ff_cold and 3.62 % (2.81 %) at ff_hot. The ring settles within 4 % at every corner, and the clk figure misses by the converter's delay, which steps at once with the supply. The own row ``supply_step_ring`` holds the ring's part, and ``supply_step`` stays listed with its best figure.
+
+Single benches on the working copy of 523e642, whose circuit is that of 3c8ab5d (``signoff sim ... --samples 0``), gave start-up 7.73 ns at ss_hot (vbp settles in 8.91 ns), no latch, ramp_start 0 at ss_hot, f_high 1.347 GHz at ss_cold, f_low 0.191 GHz at ff_hot, pushing 0.607 %/100mV at ff_cold and 0.626 at ss_hot, duty 48.34 % at ff_hot, headroom 177, 112 and 475 mV at ss_cold, phase noise -85.83 dBc/Hz at ff_cold (bias chain -85.86), model agreement 0.65 % at ss_hot and a standby current of 433 uA at ff_cold.
+
+Planted fault
+   ``tests/faults/supply_compensation.patch`` moves XMCM's gate from pmirror to pdiode, a slip between the two halves of one mirror, in the schematic and in the layout script alike, so LVS still matches. A run of ``supply_step`` at tt on a patched copy of 523e642 gave ``ring_worst_pct`` 20.82 % against 3.02 % for the design, so the fault fails ``supply_step_ring``. With the schematic attempt 5 the same slip gave 37.11, 36.48 and 30.39 ps per 10 mV under ripple at tt.

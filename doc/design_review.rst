@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of bukit-clock was reviewed before any circuit was designed, by reading the specification and the plan and working concrete cases through them. A second reading of the plan added cases S1 and S2, and the review after the first landing added A1 to A9. Each finding below gives its failing case, its severity, the fix that the design now carries, and the test or run that covers it.
+The plan of bukit-clock was reviewed before any circuit was designed, by reading the specification and the plan and working concrete cases through them. A second reading of the plan added cases S1 and S2, the review after the first landing added A1 to A9, and the review after the specification was built added B1 to B8. Each finding below gives its failing case, its severity, the fix that the design now carries, and the test or run that covers it.
 
 A finding is closed only where the run that covers it was made and passed. Open findings are listed in ``signoff/pending`` or are waiting for a block that is not built yet. The R and S rows name the full sign-off run of 2026-12-25 on commit da2ad18. The A rows name the full run with the drawn core that the README records.
 
@@ -158,4 +158,34 @@ A finding is closed only where the run that covers it was made and passed. Open 
      - stretch row
      - The ``noise`` bench prints the bias chain's part and the delay cells' part at every corner. A sizing with the whole bias current in the first branch and one-to-one mirrors met phase_noise at -86.2 dBc/Hz on the drawn core, but it slowed start-up to 8.85 ns at ss_hot and raised CI's CPU time to 221 minutes, so it was not kept (doc/design_notes.rst).
      - stretch rows ``phase_noise`` and own ``bias_phase_noise``
-     - stretch rows missed, in ``signoff/pending``
+     - phase_noise met (B2). bias_phase_noise missed, in ``signoff/pending``
+   * - B1
+     - 10 mV of supply ripple moved clk edges by 18 to 30 ps at 10.7, 37.3 and 131.9 MHz, and a 100 mV supply step moved a clk period by 7 to 12 %, while the pushing row read at most 0.57 %/100mV. vbp and ngate carry capacitance to the rail they are not referenced to, so the bias chain's supply term grew with frequency and the static P/N cancellation was lost.
+     - own rows
+     - ``ripple`` and ``supply_step`` benches with own rows at every corner. The compensation gate XMCM on pmirror and a 120 uA cascode bias keep the loads' share of the ripple near its static value to about 70 MHz. The converter's delay and the static residual of the cancellation at ss_hot and ff_cold remain, and the ring regulator is planned for them.
+     - own rows ``ripple_*``, ``supply_step``, ``supply_step_ring``, the fixed-VSG figures ``ring_ripple_*`` and the fault ``supply_compensation``
+     - partly closed in @CI@. The benches run at every corner and supply_step_ring is met. ripple_10mhz, ripple_37mhz, ripple_130mhz and supply_step are missed at some corners, in ``signoff/pending``
+   * - B2
+     - phase_noise missed at -80.0 dBc/Hz although a recorded sizing met it.
+     - stretch row
+     - The noise sizing of vtoi is kept, drawn in fingers of 13 to 20 um, with an NMOS mirror pair of 140/1.75 um and a 9 uA keeper that buy start-up margin.
+     - stretch row ``phase_noise``, own rows ``startup_8ns`` and ``bias_phase_noise``
+     - closed in @CI@
+   * - B3
+     - A capacitor that makes vbp follow vdd costs start-up time (about 6 pF and 10 ns for vbp).
+     - own rows
+     - No capacitor is put on vbp. XMCM (about 1 pF on pmirror) moves with pmirror at enable and cost 0.9 ns at ss_hot on the schematic, which the stronger keeper bought back. Its C dV / I line is in doc/design_notes.rst.
+     - ``startup`` and ``startup_8ns`` at ss_hot in the same run as the ripple rows
+     - closed in @CI@
+   * - B4 to B7
+     - The ring regulator's level, its droop at enable, its dropout against the NMOS mirror's headroom, and its stability measurement.
+     - planned regulator
+     - Not built yet. The regulator is the plan's next step.
+     -
+     - open
+   * - B8
+     - The extracted core's device count sets CI's CPU time.
+     - CI time
+     - The large vtoi devices are drawn in wide fingers, and the core bench prints the extracted device count.
+     - core bench figure ``devices``, CI's CPU minutes in the README
+     - closed in @CI@
