@@ -13,27 +13,6 @@ STEP = 0.10
 # The loads start off, as in standby, because with vbp held from time zero the
 # operating point of the ring can fail to converge and fall back to slow stepping.
 RING = """
-Vsupply vdd_source 0 {vdd}
-Rsupply vdd_source vdd 0.5
-Vground vss 0 0
-Vbias vdd vbp PWL(0 0 0.2n 0 0.3n {vsg:.6f})
-Venable en_source 0 PWL(0 0 0.2n 0 0.3n {vdd})
-Renable en_source en 100
-Vreset reset_source 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0)
-Rreset reset_source enb 100
-Xring vdd vss vbp enb ringp ringn vco_ring
-Xconv vdd vss en ringp ringn clk cmos_conv
-Xdivider vdd vss clk clk_div8 tspc_div8
-Cwire_div8 clk_div8 vss 20f
-Cclk clk vss 50f
-.options method=gear
-.tran 2p {stop}
-.save v(ringp) v(ringn)
-"""
-
-# The same ring at fixed VSG under the ripple bench's tones, so that the ring's own
-# supply term is read at each tone apart from the bias chain.
-RIPPLE_RING = """
 .param vdd={vdd}
 {supply}
 Rsupply vdd_source vdd 0.5
@@ -50,8 +29,9 @@ Cwire_div8 clk_div8 vss 20f
 Cclk clk vss 50f
 .options method=gear
 .tran {step} {stop}
-.save v(ringp) v(ringn) v(clk)
+.save {saved}
 """
+STEADY = "Vsupply vdd_source 0 {vdd}"
 
 DC = """
 Vsupply vdd 0 {vdd}
@@ -106,8 +86,10 @@ def terms(ring, load, diode):
 
 def ring_ripple(vdd, vsg):
     """Time-interval error per 10 mV of the fixed-VSG ring at each ripple tone, at clk and at the ring's crossings."""
-    body = RIPPLE_RING.format(vdd=f"{vdd:.4f}", vsg=vsg, supply=ripple.supply(vdd), step=trim.STEP,
-                              stop=f"{ripple.STOP * 1e9:g}n")
+    # run the same ring under the ripple bench's tones, so that its own supply
+    # term is read at each tone apart from the bias chain
+    body = RING.format(vdd=f"{vdd:.4f}", vsg=vsg, supply=ripple.supply(vdd), step=trim.STEP,
+                       stop=f"{ripple.STOP * 1e9:g}n", saved="v(ringp) v(ringn) v(clk)")
     waves = spice.simulate("ring_ripple", body, ["v(ringp)", "v(ringn)", "v(clk)"], blocks=True)
     time = waves["time"]
     window = (ripple.RIPPLE_START + ripple.GUARD, ripple.STOP)
@@ -134,7 +116,8 @@ def main():
 
     ring = []
     for supply in SUPPLIES:
-        body = RING.format(vdd=f"{supply:.4f}", vsg=vsg, stop=f"{trim.STOP * 1e9:g}n")
+        body = RING.format(vdd=f"{supply:.4f}", vsg=vsg, supply=STEADY, step="2p", stop=f"{trim.STOP * 1e9:g}n",
+                           saved="v(ringp) v(ringn)")
         point = ring_point(spice.simulate(f"ring{round(supply * 1000)}", body, ["v(ringp)", "v(ringn)"], blocks=True))
         print(f"vdd {supply:.2f} V at fixed vbp: {point[0] / 1e9:.5f} GHz, swing {point[1]:.4f} V", flush=True)
         ring.append(point)
