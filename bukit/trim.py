@@ -5,8 +5,13 @@ from . import spice, wave
 TARGET_HZ = 1.0e9
 TOLERANCE = 0.005
 STEPS = 4
-FIRST_GUESS = 0.9
-GUESSED_GAIN = 2.5e9
+# Start each corner's search between its trimmed vctrl at its own supply and at
+# 1.8 V in the CI run of 206cb62, so that most searches end after one run. A
+# corner without a guess starts from FIRST_GUESS.
+FIRST_GUESS = 1.0
+GUESSES = {"tt": 0.9996, "ss_cold": 1.0978, "ss_hot": 1.0576, "ff_cold": 0.9242, "ff_hot": 0.8825}
+# the gain at 1.0 GHz, 1.8 to 2.0 GHz/V over the corners
+GUESSED_GAIN = 2.0e9
 SETTLE = 10e-9
 STOP = 20e-9
 
@@ -91,9 +96,15 @@ def next_guess(points, target=TARGET_HZ):
     return guess
 
 
+def first_guess(corner=None):
+    """The fixed first vctrl of a search at this corner."""
+    name = corner if corner is not None else spice.corner()["name"]
+    return GUESSES.get(name, FIRST_GUESS)
+
+
 def search(vdd, name="trim", target=TARGET_HZ):
     """The vctrl of target at vdd, with the waveforms of its last run. Fails after STEPS runs."""
-    vctrl, points = FIRST_GUESS, []
+    vctrl, points = first_guess(), []
     for step in range(STEPS):
         waves = run(f"{name}{step}", vctrl, vdd)
         frequency = ring_frequency(waves)

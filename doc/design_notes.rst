@@ -433,6 +433,48 @@ After the noise sizing of vtoi, which was later not kept (see "Noise sizing not 
      - 48.54
 
 
+With the noise sizing in wide fingers, XMCM and the 120 uA cascode bias, the four benches were run again at the six crossings with ``make crossings`` on commit 3c8ab5d. The 24 runs took 1766 CPU seconds. Every row of the specification held, and so did the own row startup_8ns. Start-up is slowest at tt with high passives, 6.39 ns against 8 ns. vbp_settle misses at every crossing as at the corners, and ring_to_vtoi misses at ss with low passives (9.12 against at least 9.6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f_low, f_high (GHz)
+     - startup at 0.9 V, 1.3 V (ns)
+     - clk over clk_div8
+     - duty (%)
+   * - ff_low_supply_hot
+     - 0.164, 1.736
+     - 5.99, 4.01
+     - 8.000
+     - 48.83
+   * - ss_high_supply_cold
+     - 0.024, 1.455
+     - 6.18, 3.77
+     - 8.000
+     - 49.28
+   * - tt_passives_low
+     - 0.058, 1.736
+     - 5.79, 3.61
+     - 8.000
+     - 48.99
+   * - tt_passives_high
+     - 0.055, 1.447
+     - 6.39, 4.05
+     - 8.000
+     - 48.99
+   * - ss_cold_passives_low
+     - 0.022, 1.608
+     - 6.39, 3.76
+     - 8.000
+     - 50.56
+   * - ff_cold_passives_high
+     - 0.055, 1.531
+     - 5.25, 3.47
+     - 8.000
+     - 48.53
+
+
 Model, noise estimate and test-logic flow
 -----------------------------------------
 

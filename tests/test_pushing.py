@@ -39,7 +39,7 @@ def test_secant_step_lands_on_a_linear_law():
 
 def test_secant_step_moves_up_from_a_ring_too_slow_to_read():
     assert trim.next_guess([(0.9, 0.0)]) == pytest.approx(1.1)
-    assert trim.next_guess([(0.9, 0.8e9)]) == pytest.approx(0.98)
+    assert trim.next_guess([(0.9, 0.8e9)]) == pytest.approx(1.0)
 
 
 def test_secant_step_never_returns_below_a_ring_too_slow_to_read():
@@ -48,8 +48,15 @@ def test_secant_step_never_returns_below_a_ring_too_slow_to_read():
     assert trim.next_guess(points) == pytest.approx(0.75)
     assert trim.next_guess(list(reversed(points))) == pytest.approx(0.75)
     # ff_hot: 1.36 GHz at 0.9 V and read as 0 at 0.5424 V
-    assert trim.next_guess([(0.9, 1.3576e9), (0.5424, 0.0)]) == pytest.approx(0.75696)
+    assert trim.next_guess([(0.9, 1.3576e9), (0.5424, 0.0)]) == pytest.approx(0.7212)
 
 
 def test_secant_step_from_a_fast_ring_moves_down():
-    assert trim.next_guess([(0.9, 1.5e9)]) == pytest.approx(0.7)
+    assert trim.next_guess([(0.9, 1.5e9)]) == pytest.approx(0.65)
+
+
+def test_first_guess_by_corner():
+    print("first guesses of a search")
+    assert trim.first_guess("ss_cold") == pytest.approx(1.0978)
+    assert trim.first_guess("ff_hot") == pytest.approx(0.8825)
+    assert trim.first_guess("ff_low_supply_hot") == trim.FIRST_GUESS
