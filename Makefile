@@ -91,3 +91,15 @@ RUNS ?= build/signoff/bukit_clock/spec
 plots:
 	@test -n "$(LABEL)" || { echo "set LABEL to the run that made the figures"; exit 1; }
 	python3 -m bukit.plots $(RUNS) doc --label "$(LABEL)"
+
+# Draw the supply-ripple figure from ripple runs before the compensation and from a sign-off run
+# BEFORE is a glob of the ripple command logs before the compensation, RUNS the
+# spec folder of a full sign-off run, and LABEL names the runs on the figure.
+.PHONY: ripple-plot
+ripple-plot:
+	@test -n "$(LABEL)" || { echo "set LABEL to the runs that made the figure"; exit 1; }
+	@test -n "$(BEFORE)" || { echo "set BEFORE to a glob of ripple command logs before the compensation"; exit 1; }
+	python3 -m bukit.ripple_plot doc/ripple.png --label "$(LABEL)" \
+	  --curve "before the compensation" tie_ "$(BEFORE)" \
+	  --curve "ring at fixed VSG" ring_clk_tie_ "$(RUNS)/pushing_terms/*/command.log" \
+	  --curve "with the compensation" tie_ "$(RUNS)/ripple/*/command.log"

@@ -71,7 +71,7 @@ def main(arguments=None):
 
     # Draw tt and the worst corner of each curve
     frequencies = [mhz for _, mhz in TONES]
-    figure, axes = pyplot.subplots(figsize=(6, 3.8))
+    figure, axes = pyplot.subplots(figsize=(6, 4.8))
     for label, corners in curves:
         if "tt" in corners:
             line, = axes.plot(frequencies, corners["tt"], "o-", label=f"{label}, tt")
@@ -84,7 +84,7 @@ def main(arguments=None):
     axes.set(xscale="log", xlabel="ripple frequency (MHz)", ylabel="clk time-interval error per 10 mV (ps)",
              title=f"Supply ripple at the 1.0 GHz trim\n{options.label}")
     axes.set_ylim(bottom=0)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=2)
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()
     options.out.parent.mkdir(parents=True, exist_ok=True)

@@ -78,11 +78,11 @@ Operating conditions
 Operation
 ---------
 
-With en high, vtoi turns vctrl into a bias current through a source-degenerated NMOS on a res_high_po resistor, and a cascoded PMOS mirror, an NMOS mirror and the vbp diode hand it to the PMOS loads of the ring, which mirror it 42 times. The frequency rises with vctrl, and the gain at 1.0 GHz is 1.96 GHz/V at tt (1.68 to 2.35 GHz/V over the corners). Below about 0.6 V the bias current is subthreshold, and the ring slows steeply but keeps running.
+With en high, vtoi turns vctrl into a bias current through a source-degenerated NMOS on a res_high_po resistor, and a cascoded PMOS mirror, an NMOS mirror and the vbp diode hand it to the PMOS loads of the ring, which mirror it 12 times. The frequency rises with vctrl, and the gain at 1.0 GHz is 1.99 GHz/V at tt (1.72 to 2.36 GHz/V over the corners). Below about 0.6 V the bias current is subthreshold, and the ring slows steeply but keeps running. A compensation gate on the PMOS mirror keeps the bias current's response to a fast supply change near its static value, and the section Supply noise gives its effect.
 
 When en falls, clk is held low, a reset device holds the ring in a defined state, and a keeper holds the bias chain near threshold, so that the ring starts within a few nanoseconds of the next rising en. The ring also starts when en is already high and vctrl ramps up from 0 V, as it does at PLL power-up.
 
-Note that the macro shares the noisy digital supply. The pushing figure below is the frequency change for a slow supply change. The phase-noise estimate leaves out supply noise.
+Note that the macro shares the noisy digital supply. The pushing figure below is the frequency change for a slow supply change, and the section Supply noise gives what ripple and steps on vdd do to clk.
 
 Test mode
 ---------
@@ -121,7 +121,7 @@ The model bench sweeps the model's law from vctrl 0.4 to 1.4 V, and compares it 
 Performance
 -----------
 
-The figures below are from the CI run (``bash .ci/run`` on a clean clone) of commit ba4663f, which ran ``signoff run`` on signoff/bukit_clock.toml and signoff/vco_core.toml. The bias chain has since been sized for noise and drawn in wide fingers. That moves the start-up, phase-noise, current and layout figures, and doc/design_notes.rst ("Noise sizing in wide fingers") gives them from single benches until the next full run. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 85 C), and the mismatch run has 12 fixed-seed samples at tt.
+The figures below are from the CI run (``bash .ci/run`` on a clean clone) of commit f94a252, which ran ``signoff run`` on signoff/bukit_clock.toml and signoff/vco_core.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 85 C), and the mismatch run has 12 fixed-seed samples at tt.
 
 The view says what was simulated. E is the extracted core: Magic's capacitance-only extraction of the drawn vco_core, with cmos_conv and tspc_div8 as schematics with estimated wire loads. T is the same netlist where the specification asks for transistors. M is the real-number model. RTL is freq_counter in Icarus, and layout is freq_counter routed by the stock OpenROAD flow.
 
@@ -136,23 +136,23 @@ The view says what was simulated. E is the extracted core: Magic's capacitance-o
    * - f at vctrl 0.5 V (f_low)
      - E
      - at most 0.7 GHz
-     - 0.054 GHz
-     - 0.178 GHz (ff_hot)
+     - 0.056 GHz
+     - 0.191 GHz (ff_hot)
    * - f at vctrl 1.3 V (f_high)
      - E
      - at least 1.1 GHz
-     - 1.553 GHz
-     - 1.324 GHz (ss_cold)
+     - 1.574 GHz
+     - 1.347 GHz (ss_cold)
    * - Supply pushing, 1.7 to 1.9 V, at the vctrl of 1.0 GHz
      - E
      - at most 1.5 %/100mV
-     - 0.083 %/100mV
-     - 0.570 %/100mV (ff_cold)
+     - 0.052 %/100mV
+     - 0.623 %/100mV (ss_hot)
    * - Enable to full differential swing, vctrl 0.9 V
      - E
      - at most 10 ns
-     - 4.02 ns
-     - 5.22 ns (ss_hot), 3.90 to 4.16 ns over the mismatch run
+     - 6.11 ns
+     - 7.73 ns (ss_hot), 5.98 to 6.24 ns over the mismatch run
    * - Latched or stopped ring after enable, vctrl 0.9 and 1.3 V
      - E
      - none
@@ -161,48 +161,48 @@ The view says what was simulated. E is the extracted core: Magic's capacitance-o
    * - Enable to full-swing clk, vctrl 0.9 V
      - E
      - at most 10 ns
-     - 3.86 ns
-     - 5.23 ns (ss_hot)
+     - 5.91 ns
+     - 7.74 ns (ss_hot)
    * - clk duty cycle at 1.0 GHz
      - E
      - 45 to 55 %
      - 48.99 %
-     - 48.32 % (ff_hot), 48.35 to 49.48 % over the mismatch run
+     - 48.32 % (ff_hot), 48.17 to 49.34 % over the mismatch run
    * - Scanned count against floor(f x 50 ns), vctrl 0.9 and 1.3 V
      - T
      - within 1 count
-     - 1 (40 at 0.787 GHz), 1 (78 at 1.551 GHz)
-     - 1
+     - 0 (40 at 0.800 GHz), 0 (78 at 1.572 GHz)
+     - 1 (ss_cold)
    * - Supply current at 1.0 GHz, 1.8 V, 27 C, with converter and divider
      - T
      - at most 8 mA
-     - 4.51 mA
+     - 5.06 mA
      -
    * - Model against the extracted core, f at vctrl 0.9 V and the corner's supply
      - M against E
      - within 3 %
-     - 0.63 %
-     - 1.28 % (ff_cold)
+     - 0.43 %
+     - 1.52 % (ff_hot)
    * - Model against the extracted core at 1.7 V and at 1.9 V
      - M against E
      - within 3 %
-     - 0.02 %, 1.25 %
-     - 0.76 % (ss_cold), 1.28 % (ff_cold)
+     - 0.24 %, 1.13 %
+     - 1.42 % (ss_cold), 1.52 % (ff_hot)
    * - Phase noise at 1 MHz offset, an estimate
      - T
      - at most -85 dBc/Hz (stretch)
-     - -80.38 dBc/Hz
-     - -80.04 dBc/Hz (ff_cold), missed
+     - -86.05 dBc/Hz
+     - -85.82 dBc/Hz (ff_cold)
    * - Gain variation across 0.8 to 1.0 GHz
      - M
      - below 30 % (stretch)
-     - 2.01 %
-     - 2.09 % (ff_cold)
+     - 1.98 %
+     - 2.17 % (ss_cold)
    * - Supply current with en low
      - T
      - none
-     - 286 uA
-     - 178 uA (ss_hot) to 432 uA (ff_cold)
+     - 299 uA
+     - 202 uA (ss_hot) to 433 uA (ff_cold)
    * - Test logic bench around the model
      - RTL and M
      - no failure
@@ -224,7 +224,58 @@ The view says what was simulated. E is the extracted core: Magic's capacitance-o
      - 0
      -
 
-The core (vtoi, the reset driver and the ring) is drawn in 143.24 x 42.58 um (6099.2 um2), with zero DRC errors in KLayout and Magic and an LVS match in netgen. Its extracted netlist holds 311 devices. The phase-noise figure is the sum in power of the bias chain's part and the delay cells' part. With the noise-sized bias chain these are -86.09 and -107.86 dBc/Hz at tt in single benches. The bias chain's part runs vtoi and the ring loads from the schematic, because the extracted core is flat, and its trim to 1.0 GHz runs on the extracted core. Supply noise is not included. The estimate meets the specification's stretch line of -85 dBc/Hz at every corner, by 0.85 dB at ff_cold, the worst.
+The core (vtoi, the reset driver and the ring) is drawn in 170.58 x 42.58 um (7263.3 um2), with zero DRC errors in KLayout and Magic and an LVS match in netgen. Its extracted netlist holds 320 devices. The phase-noise figure is the sum in power of the bias chain's part and the delay cells' part, -86.08 and -108.06 dBc/Hz at tt. The bias chain's part runs vtoi and the ring loads from the schematic, because the extracted core is flat, and its trim to 1.0 GHz runs on the extracted core. Supply noise is not included in it. The estimate meets the specification's stretch line of -85 dBc/Hz at every corner, by 0.82 dB at ff_cold, the worst.
+
+Supply noise
+------------
+
+The macro runs from the chip's shared digital supply, so ripple and steps on vdd reach clk. The benches below apply them through the supply's 0.5 ohm source resistance, with the ring trimmed to 1.0 GHz. ``ripple`` adds three tones of 10 mV each at 10.7, 37.3 and 131.9 MHz for 200 ns and fits the clk edge times, and ``supply_step`` steps vdd by +100 mV and -100 mV from 1.8 V with 100 ps edges. The ring's own crossings leave the converter's delay out. The figures are from the CI run of f94a252 on the extracted core. The project's own limits are 6, 4 and 4 ps per 10 mV at the three tones and 4 % for the worst period after a step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - clk, 10.7, 37.3, 131.9 MHz (ps per 10 mV)
+     - ring crossings (ps per 10 mV)
+     - worst clk period after a 100 mV step
+     - worst ring period after the step
+   * - tt
+     - 3.29, 2.88, 4.38
+     - 0.48, 0.05, 2.89
+     - 6.03 %
+     - 3.00 %
+   * - ss_cold
+     - 16.18, 15.35, 15.10
+     - 3.75, 1.42, 2.21
+     - 12.86 %
+     - 2.86 %
+   * - ss_hot
+     - 11.31, 5.07, 7.26
+     - 10.44, 3.18, 4.51
+     - 6.37 %
+     - 3.07 %
+   * - ff_cold
+     - 9.74, 3.60, 1.85
+     - 9.51, 3.16, 1.63
+     - 5.31 %
+     - 1.85 %
+   * - ff_hot
+     - 3.70, 0.96, 4.03
+     - 3.65, 1.32, 3.53
+     - 4.05 %
+     - 2.56 %
+
+A compensation gate in vtoi keeps the bias current's share of the ripple near its static value to about 70 MHz, which lowered the time-interval error at tt from 18.4, 17.8 and 13.2 ps per 10 mV to the figures above. What remains is stated plainly:
+
+- The converter's delay falls as vdd rises, by about 3 ps per 10 mV at tt and about 15 ps at ss_cold at every tone. It also sets the first clk period after a supply step.
+- At ss_hot and ff_cold the static residual of the P/N cancellation, the 0.6 %/100mV of the pushing figure, leaves about 10 ps per 10 mV at 10.7 MHz.
+- A PLL loop of about 2 MHz bandwidth corrects none of this. Keep the supply's ripple above 1 MHz small at the macro, or filter it.
+- A droop of vdd below 1.7 V, outside the operating range, can cost one clk cycle at ss_cold.
+- The phase-noise estimate above does not include supply noise.
+
+.. figure:: ripple.png
+
+   Time-interval error of clk per 10 mV of supply ripple before the compensation, for the ring alone with vbp at a fixed VSG, and with the compensation, at tt and at the worst corner.
 
 Typical curves
 --------------

@@ -1031,3 +1031,6 @@ Single benches on the working copy of 523e642, whose circuit is that of 3c8ab5d 
 
 Planted fault
    ``tests/faults/supply_compensation.patch`` moves XMCM's gate from pmirror to pdiode, a slip between the two halves of one mirror, in the schematic and in the layout script alike, so LVS still matches. A run of ``supply_step`` at tt on a patched copy of 523e642 gave ``ring_worst_pct`` 20.82 % against 3.02 % for the design, so the fault fails ``supply_step_ring``. With the schematic attempt 5 the same slip gave 37.11, 36.48 and 30.39 ps per 10 mV under ripple at tt.
+
+CPU time of the supply-noise benches
+   The first clean-clone CI run with the ripple and step benches, the supply_compensation fault and the compensated core (commit 206cb62) took 186.7 CPU minutes of user time, over the ceiling of about 180. Its trim searches made 130 runs of 20 ns, 32.0 CPU minutes of analysis time, because every search started from vctrl 0.9 V, which the noise-sized chain puts at 0.64 to 1.04 GHz, and took two or three runs. Each search now starts from a fixed guess for its corner, between the trimmed vctrl at the corner's own supply and at 1.8 V in that run, and steps with the measured gain of 2.0 GHz/V. In the CI run of f94a252 most searches ended after one run, the trims made 66 runs (13.7 CPU minutes), and the whole run took 166.1 CPU minutes and 31.9 minutes on 8 cores. The figures of the two runs differ only through the slightly different trimmed vctrl. At ff_hot, for example, supply_step read 3.96 and 4.05 % and ripple_130mhz 4.00 and 4.03 ps, each just under its limit in the first run and just over it in the second.

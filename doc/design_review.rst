@@ -164,19 +164,19 @@ A finding is closed only where the run that covers it was made and passed. Open 
      - own rows
      - ``ripple`` and ``supply_step`` benches with own rows at every corner. The compensation gate XMCM on pmirror and a 120 uA cascode bias keep the loads' share of the ripple near its static value to about 70 MHz. The converter's delay and the static residual of the cancellation at ss_hot and ff_cold remain, and the ring regulator is planned for them.
      - own rows ``ripple_*``, ``supply_step``, ``supply_step_ring``, the fixed-VSG figures ``ring_ripple_*`` and the fault ``supply_compensation``
-     - partly closed in @CI@. The benches run at every corner and supply_step_ring is met. ripple_10mhz, ripple_37mhz, ripple_130mhz and supply_step are missed at some corners, in ``signoff/pending``
+     - partly closed in the CI run of f94a252. The benches run at every corner and supply_step_ring is met. ripple_10mhz, ripple_37mhz, ripple_130mhz and supply_step are missed at some corners, in ``signoff/pending``
    * - B2
      - phase_noise missed at -80.0 dBc/Hz although a recorded sizing met it.
      - stretch row
      - The noise sizing of vtoi is kept, drawn in fingers of 13 to 20 um, with an NMOS mirror pair of 140/1.75 um and a 9 uA keeper that buy start-up margin.
      - stretch row ``phase_noise``, own rows ``startup_8ns`` and ``bias_phase_noise``
-     - closed in @CI@
+     - closed in the CI run of f94a252. phase_noise -85.82 dBc/Hz worst (ff_cold), start-up 7.73 ns at ss_hot
    * - B3
      - A capacitor that makes vbp follow vdd costs start-up time (about 6 pF and 10 ns for vbp).
      - own rows
      - No capacitor is put on vbp. XMCM (about 1 pF on pmirror) moves with pmirror at enable and cost 0.9 ns at ss_hot on the schematic, which the stronger keeper bought back. Its C dV / I line is in doc/design_notes.rst.
      - ``startup`` and ``startup_8ns`` at ss_hot in the same run as the ripple rows
-     - closed in @CI@
+     - closed in the CI run of f94a252. Start-up 7.73 ns at ss_hot against 8 ns, with the ripple rows in the same run
    * - B4 to B7
      - The ring regulator's level, its droop at enable, its dropout against the NMOS mirror's headroom, and its stability measurement.
      - planned regulator
@@ -188,4 +188,4 @@ A finding is closed only where the run that covers it was made and passed. Open 
      - CI time
      - The large vtoi devices are drawn in wide fingers, and the core bench prints the extracted device count.
      - core bench figure ``devices``, CI's CPU minutes in the README
-     - closed in @CI@
+     - closed in the CI run of f94a252. 320 devices against 463 for the noise sizing in narrow fingers, 166 CPU minutes

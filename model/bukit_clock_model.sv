@@ -1,26 +1,26 @@
 // bukit-clock real-number model
 `timescale 1ns / 1fs
 
-// The defaults are the model bench's fit at tt in the CI run of commit ba4663f,
+// The defaults are the model bench's fit at tt in the CI run of commit f94a252,
 // and STARTUP_NS is that run's conv_startup at tt.
 module bukit_clock_model #(
   // V-to-I converter, an EKV NMOS under source degeneration
-  parameter real VT = 0.601,           // threshold voltage (V)
-  parameter real SLOPE = 1.427,         // subthreshold slope factor n
+  parameter real VT = 0.5974,          // threshold voltage (V)
+  parameter real SLOPE = 1.390,         // subthreshold slope factor n
   parameter real I_SPEC = 240e-6,     // specific current 2 n beta Ut^2, seen at the mirror (A), held in the fit
-  parameter real R_DEGEN = 1119.2,     // degeneration, seen at the mirror (ohm)
-  parameter real BIAS_PUSH = 0.1614,    // relative rise of the bias current per volt of vdd
+  parameter real R_DEGEN = 1110.1,     // degeneration, seen at the mirror (ohm)
+  parameter real BIAS_PUSH = 0.1501,    // relative rise of the bias current per volt of vdd
 
   // ring
-  parameter real CHARGE = 2.578e-13,    // C x Vsw at I_REFERENCE and the nominal supply (C)
+  parameter real CHARGE = 2.577e-13,    // C x Vsw at I_REFERENCE and the nominal supply (C)
   parameter real I_REFERENCE = 100e-6,
-  parameter real SWING_EXPONENT = 0.1654,  // d ln Vsw / d ln I at I_REFERENCE
-  parameter real SWING_CURVATURE = 0.00877, // half the change of that exponent per unit of ln I
-  parameter real SWING_PUSH = 0.1527,    // relative rise of C x Vsw per volt of vdd
+  parameter real SWING_EXPONENT = 0.1653,  // d ln Vsw / d ln I at I_REFERENCE
+  parameter real SWING_CURVATURE = 0.00881, // half the change of that exponent per unit of ln I
+  parameter real SWING_PUSH = 0.1559,    // relative rise of C x Vsw per volt of vdd
 
   parameter real VDD_NOMINAL = 1.8,
   parameter real TEMP_C = 27.0,
-  parameter real STARTUP_NS = 3.86     // enable to the first full-swing clk edge
+  parameter real STARTUP_NS = 5.91     // enable to the first full-swing clk edge
 ) (
   input  wire en,
   input  real vctrl,
