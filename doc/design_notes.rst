@@ -433,7 +433,7 @@ After the noise sizing of vtoi, which was later not kept (see "Noise sizing not 
      - 48.54
 
 
-With the noise sizing in wide fingers, XMCM and the 120 uA cascode bias, the four benches were run again at the six crossings with ``make crossings`` on commit 3c8ab5d. The 24 runs took 1766 CPU seconds. Every row of the specification held, and so did the own row startup_8ns. Start-up is slowest at tt with high passives, 6.39 ns against 8 ns. vbp_settle misses at every crossing as at the corners, and ring_to_vtoi misses at ss with low passives (9.12 against at least 9.6).
+With the noise sizing in wide fingers, XMCM and the 120 uA cascode bias, the four benches were run again at the six crossings with ``make crossings`` on commit 3c8ab5d. The 24 runs took 1766 CPU seconds. Every row of the specification held, and so did the own row startup_8ns. Start-up is slowest at tt with high passives, 6.39 ns against 8 ns. vbp_settle misses at every crossing as at the corners, and ring_to_vtoi_12 misses at ss with low passives (9.12 against at least 9.6).
 
 .. list-table::
    :header-rows: 1

@@ -70,7 +70,8 @@ The project's own rows in the same run:
 | ring_duty, ring with the live converter | 49.5 to 50.5 % | 50.10 % | 50.12 % at ff_cold | met (stretch) |
 | crossing_level, where the ring outputs cross | none | 0.272 V | 0.225 to 0.354 V | measured |
 | headroom_degenerated, mirror and load, vctrl 1.3 V | at least 100 mV | 353, 202, 484 mV | 177 mV at ss_cold, 112 mV at ss_cold, 411 mV at ss_hot | met (stretch) |
-| ring_to_vtoi at the 1.0 GHz trim | 9.6 to 14.4 | 9.81 | 9.12 at ss_cold | missed (stretch) |
+| ring_to_vtoi, the first cut's mirror ratio of 42 at the 1.0 GHz trim | 33.6 to 50.4 | 9.81 | 9.12 at ss_cold | missed (stretch) |
+| ring_to_vtoi_12, the noise-sized chain's ratio of 12 | 9.6 to 14.4 | 9.81 | 9.12 at ss_cold | missed (stretch) |
 | vbp_settle, vbp to 90 % after enable | at most 3 ns | 7.37 ns | 8.91 ns at ss_hot | missed (stretch) |
 | pushing_vtoi, bias current against vdd | within 0.3 %/100mV | 1.41 | 1.78 at ff_cold | missed (stretch) |
 | pushing_ring, ring at fixed vbp | within 0.9 %/100mV | -0.92 | -1.28 at ss_hot | missed (stretch) |
@@ -154,7 +155,7 @@ The other rows still listed are stretch rows, which gate nothing:
 
 - bias_phase_noise (-90 dBc/Hz for the bias chain alone) misses at -85.85 dBc/Hz at ff_cold. About half of the NMOS mirror's noise is thermal, which more gate area does not lower, and the sizings tried are in doc/design_notes.rst.
 - standby_current_50ua misses at 202 to 433 uA. The keeper was doubled for start-up margin and the cascode bias of the supply compensation is always on. Moving the keeper cost 16 ns of start-up.
-- vbp_settle, pushing_vtoi, pushing_ring and ring_to_vtoi are budget lines of the plan's start-up, pushing and mirror budgets. They miss while the start-up, pushing and tuning rows hold.
+- vbp_settle, pushing_vtoi, pushing_ring, ring_to_vtoi and ring_to_vtoi_12 are budget lines of the plan's start-up, pushing and mirror budgets. They miss while the start-up, pushing and tuning rows hold. ring_to_vtoi keeps the first cut's ratio of 42, which the one-to-one mirrors of the noise sizing no longer aim at.
 - The converter, the divider and the assembled macro (cmos_conv, tspc_div8 and bukit_clock_macro, whose locked limits are in signoff/) are not drawn yet, and stand in signoff/pending as cells not built.
 
 The design review and its cases are in doc/design_review.rst. Each design failure met so far is in doc/design_notes.rst with its cause and fix.
