@@ -797,7 +797,7 @@ vtoi now carries a compensation gate, ``XMCM``, from ``pmirror`` (the output sid
      - Connects
      - Reason
    * - XMCM, nfet_01v8
-     - 48/2.8, nf 8
+     - 48/2.8, nf 8, on the schematic (44/2.8 as drawn, see "Supply compensation on the drawn core")
      - gate on pmirror, source, drain and body on vss
      - about 1.06 pF of gate (134 um2), the compensation
    * - XMBC, pfet_01v8
