@@ -120,7 +120,7 @@ make test    # measurement tests in Python and the logic tests in Icarus
 
 ## CPU time
 
-Each bench's CPU time is the sum of the analysis times that ngspice prints (`rusage time`) in the logs of its runs over all corners and samples, from the CI run of f94a252. That run took 31.9 minutes on 8 cores and 166.1 CPU minutes of user time in all, of which the analysis times in the table make up 137.1. The rest is Magic, netgen and KLayout, the OpenROAD flow, Python and the tests.
+Each bench's CPU time is the sum of the analysis times that ngspice prints (`rusage time`) in the logs of its runs over all corners and samples, from the CI run of f94a252. That run took 31.9 minutes on 8 cores and 166.1 CPU minutes of user time in all, of which the analysis times in the table make up 137.1. The rest is Magic, netgen and KLayout, the OpenROAD flow, Python and the tests. Two later clean-clone runs of the same benches, on c42935b and 1647ab4, took 162.6 and 174.7 CPU minutes, so the same work varies by about 7 % between runs on this machine, and the ceiling of about 180 CPU minutes has little margin.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
