@@ -31,7 +31,6 @@ Cclk clk vss 50f
 .tran {step} {stop}
 .save {saved}
 """
-STEADY = "Vsupply vdd_source 0 {vdd}"
 
 DC = """
 Vsupply vdd 0 {vdd}
@@ -116,7 +115,7 @@ def main():
 
     ring = []
     for supply in SUPPLIES:
-        body = RING.format(vdd=f"{supply:.4f}", vsg=vsg, supply=STEADY, step="2p", stop=f"{trim.STOP * 1e9:g}n",
+        body = RING.format(vdd=f"{supply:.4f}", vsg=vsg, supply=trim.SUPPLY, step="2p", stop=f"{trim.STOP * 1e9:g}n",
                            saved="v(ringp) v(ringn)")
         point = ring_point(spice.simulate(f"ring{round(supply * 1000)}", body, ["v(ringp)", "v(ringn)"], blocks=True))
         print(f"vdd {supply:.2f} V at fixed vbp: {point[0] / 1e9:.5f} GHz, swing {point[1]:.4f} V", flush=True)

@@ -10,7 +10,7 @@ STEPS = 4
 # corner without a guess starts from FIRST_GUESS.
 FIRST_GUESS = 1.0
 GUESSES = {"tt": 0.9996, "ss_cold": 1.0978, "ss_hot": 1.0576, "ff_cold": 0.9242, "ff_hot": 0.8825}
-# the gain at 1.0 GHz, 1.8 to 2.0 GHz/V over the corners
+# the gain at 1.0 GHz, 2.0 GHz/V at tt and 1.7 to 2.4 GHz/V over the corners
 GUESSED_GAIN = 2.0e9
 SETTLE = 10e-9
 STOP = 20e-9
