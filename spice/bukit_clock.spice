@@ -1,12 +1,14 @@
 * bukit-clock macro
 
+.include ring_reg.spice
 .include vco_core.spice
 .include cmos_conv.spice
 .include tspc_div8.spice
 
 .subckt bukit_clock vdd vss en vctrl clk clk_div8
-Xcore vdd vss en vctrl ringp ringn vco_core
-Xconv vdd vss en ringp ringn clk cmos_conv
+Xreg vdd vss en ngate vring ring_reg
+Xcore vdd vring vss en vctrl ngate ringp ringn vco_core
+Xconv vdd vring vss en ringp ringn clk cmos_conv
 Xdivider vdd vss clk clk_div8 tspc_div8
 
 * estimated wire loads

@@ -27,7 +27,7 @@ XMPC out pu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 p
 XMNC out pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only holds a node
 .ends cmos_conv_amp
 
-.subckt cmos_conv vdd vss en inp inn out
+.subckt cmos_conv vdd vring vss en inp inn out
 
 * enable inverter
 XMPEN enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives about 100 fF of switch gates within 0.3 ns
@@ -36,29 +36,29 @@ XMNEN enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 * amplifiers with swapped inputs
 * Each ring output sees one output branch and one bias branch, so outp and outn
 * carry equal loads and both clock edges pass through the same devices.
-Xamp1 vdd vss en enb inp inn en vss bias sp1 sn1 side1 cmos_conv_amp
-Xamp2 vdd vss en enb inn inp vdd enb bias sp2 sn2 side2 cmos_conv_amp
+Xamp1 vring vss en enb inp inn en vss bias sp1 sn1 side1 cmos_conv_amp
+Xamp2 vring vss en enb inn inp vdd enb bias sp2 sn2 side2 cmos_conv_amp
 
 * bias hold
 * Filter the shared bias node, so that it settles at the average input level
 * instead of following the low common mode at every crossing. A bias that moves
 * within the cycle delays every edge by a different amount.
-XCBP vdd bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 170 fF of gate
+XCBP vring bias vring vring sky130_fd_pr__pfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 170 fF of gate
 XCBN vss bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 170 fF of gate
 
 * restoring inverters
-XMPA1 rail1 side1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ small, the amplifier output also drives 10 fF of wire
+XMPA1 rail1 side1 vring vring sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ small, the amplifier output also drives 10 fF of wire
 XMNA1 rail1 side1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ small, the amplifier output also drives 10 fF of wire
-XMPA2 rail2 side2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ small, the amplifier output also drives 10 fF of wire
+XMPA2 rail2 side2 vring vring sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ small, the amplifier output also drives 10 fF of wire
 XMNA2 rail2 side2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ small, the amplifier output also drives 10 fF of wire
 
 * first cross-coupled pair
 * Each amplifier makes one early and one late edge per cycle. The pairs pull the
 * two rails together, so that clk follows their crossing and not rail1 alone.
 * This pair is weak, so that the slow amplifier outputs still flip it at ss_cold.
-XMPX1 rail2 rail1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ a quarter of the restoring inverter
+XMPX1 rail2 rail1 vring vring sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ a quarter of the restoring inverter
 XMNX1 rail2 rail1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a quarter of the restoring inverter
-XMPX2 rail1 rail2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ a quarter of the restoring inverter
+XMPX2 rail1 rail2 vring vring sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ a quarter of the restoring inverter
 XMNX2 rail1 rail2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a quarter of the restoring inverter
 
 * predrivers

@@ -36,15 +36,15 @@ XMD2NP2 vdd ring2n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 * The wiring comes from the extracted layout (layout/vco_core.py).
 .ends vco_ring
 
-.subckt vco_core vdd vss en vctrl outp outn
+.subckt vco_core vdd vring vss en vctrl ngate outp outn
 
 * bias
-Xbias vdd vss en vctrl vbp vtoi
+Xbias vdd vring vss en vctrl vbp ngate vtoi
 
 * reset driver
 XMRP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one reset gate
 XMRN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives one reset gate
 
 * ring
-Xring vdd vss vbp enb outp outn vco_ring
+Xring vring vss vbp enb outp outn vco_ring
 .ends vco_core

@@ -1,6 +1,6 @@
 * Control voltage to bias current
 
-.subckt vtoi vdd vss en vctrl vbp
+.subckt vtoi vdd vring vss en vctrl vbp ngate
 
 * enable inverter
 XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one keeper gate
@@ -26,14 +26,6 @@ XMPDC pgate vcas pdiode vdd sky130_fd_pr__pfet_01v8 w=504 l=0.25 nf=36 ad=146.2 
 XMPM pmirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=364 l=0.15 nf=28 ad=105.6 as=105.6 pd=728.58 ps=728.58 $ same as XMPD, one to one
 XMPC ngate vcas pmirror vdd sky130_fd_pr__pfet_01v8 w=504 l=0.25 nf=36 ad=146.2 as=146.2 pd=1008.58 ps=1008.58 $ same as XMPDC
 
-* supply compensation
-* vbp and ngate carry capacitance to the rail that they are not referenced to, so
-* a fast rise of vdd lifts the loads' VSG above its static share. XMCM takes the
-* charge that vbp needs out of the cascode's output, which keeps the bias chain's
-* supply term flat to about 70 MHz. It must sit on pmirror: on pdiode it adds to
-* the error instead.
-XMCM vss pmirror vss vss sky130_fd_pr__nfet_01v8 w=44 l=2.8 nf=8 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ 123 um2, about 1.0 pF; on the extracted core 40 um left 4.3 ps at 37 MHz and 48 um 5.2 ps at 130 MHz (tt)
-
 * cascode bias
 * Always on, so the cascodes conduct at enable and whenever vctrl starts from 0 V.
 XMBC vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VSG near 1.2 V, leaves about 0.2 V VSD on the mirror; wide for the current below
@@ -47,7 +39,7 @@ XMND ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=140 l=1.75 nf=8 ad=40.6 as=40
 XMNM vbp ngate vss vss sky130_fd_pr__nfet_01v8 w=140 l=1.75 nf=8 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ same as XMND, one to one; its drain follows vdd; W/L = 80 for 100 mV above VDSAT at ss_cold
 
 * vbp diode
-XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.35 nf=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ L and current density of the ring loads, which mirror it two to one
+XMPB vbp vbp vring vring sky130_fd_pr__pfet_01v8 w=28 l=0.35 nf=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ L and current density of the ring loads, which mirror it two to one
 
 * standby keeper
 * While en is low a few microamperes hold the chain just above threshold, so vbp
