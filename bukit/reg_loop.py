@@ -36,6 +36,8 @@ FIT_BAND = (5e6, 1e9)
 FIT_ORDER = (1, 4)
 FIT_SCALE = 2 * numpy.pi * 100e6
 FIT_ITERATIONS = 8
+# A loop that rings on past the window reads as noise, and no fit follows it.
+FIT_MISFIT = 0.6
 
 FEEDS = re.compile(r"(?i)^xmf\d+$")
 SHUNT = "xmsh"
@@ -104,10 +106,11 @@ def spectrum(time, values, start, frequencies):
     of the run's window stands for the whole response.
     """
     time, values = numpy.asarray(time, dtype=float), numpy.asarray(values, dtype=float)
-    after = time >= start
-    if numpy.count_nonzero(after) < 16:
+    first = int(numpy.searchsorted(time, start))
+    if len(time) - first < 16:
         raise ValueError("too few points after the step")
-    t, v = time[after], values[after]
+    # keep the last point before the step, so that no part of its edge is lost
+    t, v = time[max(first - 1, 0):], values[max(first - 1, 0):]
     slope = numpy.diff(v) / numpy.diff(t)
     middle, width = (t[1:] + t[:-1]) / 2 - start, numpy.diff(t)
     return numpy.exp(-2j * numpy.pi * numpy.outer(frequencies, middle)) @ (slope * width)
@@ -262,6 +265,8 @@ def main():
     print("fitted poles (MHz): " + ", ".join(f"{p.real:.2f}{p.imag:+.2f}j" for p in roots_mhz(denominator)))
     print("fitted zeros (MHz): " + ", ".join(f"{z.real:.2f}{z.imag:+.2f}j" for z in roots_mhz(numerator)))
     print(f"fit_misfit_pct = {100 * misfit:.2f}")
+    if not misfit <= FIT_MISFIT:
+        raise RuntimeError(f"the fit misses the reading by {misfit:.0%} where |T| is above 0.1, so the loop's margins cannot be read")
     # A right-half-plane pole below the band only trades the sign of the fitted
     # gain against the integrator's low pole, and looks the same in the band.
     unstable = [p for p in roots_mhz(denominator) if p.real > 0 and abs(p) * 1e6 >= FIT_BAND[0]]
