@@ -1034,3 +1034,159 @@ Planted fault
 
 CPU time of the supply-noise benches
    The first clean-clone CI run with the ripple and step benches, the supply_compensation fault and the compensated core (commit 206cb62) took 186.7 CPU minutes of user time, over the ceiling of about 180. Its trim searches made 130 runs of 20 ns, 32.0 CPU minutes of analysis time, because every search started from vctrl 0.9 V, which the noise-sized chain puts at 0.64 to 1.04 GHz, and took two or three runs. Each search now starts from a fixed guess for its corner, between the trimmed vctrl at the corner's own supply and at 1.8 V in that run, and steps with the measured gain of 2.0 GHz/V. In the CI run of f94a252 most searches ended after one run, the trims made 66 runs (13.7 CPU minutes), and the whole run took 166.1 CPU minutes and 31.9 minutes on 8 cores. The figures of the two runs differ only through the slightly different trimmed vctrl. At ff_hot, for example, supply_step read 3.96 and 4.05 % and ripple_130mhz 4.00 and 4.03 ps, each just under its limit in the first run and just over it in the second.
+
+Ring regulator
+--------------
+
+``ring_reg`` feeds vring from vdd through a wide PMOS and holds it at 8/9 of vdd with a shunt. The feed is set ahead of the load, from a replica of the bias current, so that it always gives a little more than the core and the converter take. The shunt takes the rest, and its loop sets vring's level. The figures below are schematic figures (``--schematic``) from ``signoff sim signoff/bukit_clock.toml BENCH --schematic``, because the drawn core does not have the vring rail yet. Unless a run is named, they come from the circuit of commit e7af542.
+
+Circuit
+   The reference divider has nine segments of about 124 kOhm. Its tap at 5/9 of vdd is vref, filtered by 3 pF to a corner near 190 kHz. A second divider of eight 4.9 kOhm segments gives 5/8 of vring (vsense), and an NMOS pair compares vsense with vref. Both inputs then sit near 1.0 V, where the pair and its PMOS mirror load have room. With the pair's gates at vring's own level of 1.5 to 1.7 V, the pair's drains would sit below its tail, as the first attempts below show.
+
+   The amplifier's output aout drives the shunt XMSH through a series zero (XRZ, XCZ), so the loop is an integrator with a zero near 16 MHz. XRSH degenerates the shunt: at a DC point at ss_cold and vctrl 1.3 V the shunt carries 0.67 mA with 2.6 mS where the bare device has 6.1 mS, while at 0.2 mA (tt, 0.5 V) it keeps 1.8 of 2.9 mS. The crossover then does not run away at high vctrl.
+
+   The proportional feed XMF1 to XMF4 (2160/0.25 um) mirrors XMRD, which carries the current of XMRP, a third of the NMOS mirror on ngate. XMRF holds XMRD's drain one VGS above its gate, so XMRD sees 0.3 to 0.5 V of VSD against the feed's 0.18 to 0.24 V. In the kept sizing the feed's slope against vtoi's current lies between 11.3 and 11.9 at every corner (fit over vctrl 0.9 and 1.3 V, XMRD at 56 um). XMRF only pulls the feed's gate up. When ngate steps at enable, XMRD's drain falls, XMRB turns on and XMRK pulls the 5 pF of feed gate down until the drain recovers. The bleed XMRKB then turns the boost off.
+
+   The fixed feed is two resistor-biased sinks on the replica node, so the feed also carries 36 times their current. The switched part covers the converter's static draw while en is high. The standing part stays on while en is low, because the keeper's share alone was less than the ring's standby draw at ss_hot, and vring then sagged by 0.85 % before enable with the shunt off.
+
+Budgets
+   The MOS capacitors hold 9400 um2 of gate: 9000 um2 (75 pF) on vring, 360 um2 on vref and 40 um2 in XCZ. At the 1.0 GHz trim at tt the macro draws 4.53 mA, the regulator's own branches take 241 uA (amplifier 99, replica branch 99, sense divider 41 and reference 2 uA), and the shunt carries 16.5 % of the ring and converter's current (``current`` bench). The feed's VSD is 0.18 V against a VDSAT of 0.15 V at 5.5 mA at ss_cold and vctrl 1.3 V, and 0.24 V against 0.19 V at 8.2 mA at ff_hot (DC points), so the feed keeps 30 to 45 mV above VDSAT, short of the 50 mV line of the headroom stack.
+
+Loop measurement
+   ``reg_loop`` runs the macro for 40 ns from an enable at 2 ns, twice. The second run steps a kit NMOS (2/0.5 um, gate from 0 to 0.8 V through 1 kOhm with a 100 ps edge) from vring to vss at 16 ns, which sinks 12 to 17 uA. Up to the step the runs are identical, so their difference after it holds only the step's response. vring's node takes the injected current J less what the shunt S gives back, so T = -S / (J + S) is the loop gain broken at the shunt's drain, from two measured currents and no model of vring's impedance. The bench reads T from the transforms of the two currents' derivatives from 5 MHz to 2 GHz, fits one zero over four poles to it up to 1 GHz, and takes the margins from the fit. The direct reading is printed beside it. At vctrl 0.5 V the ring runs at 26 to 220 MHz, inside the band, and the step moves its phase, which leaves a ripple in the difference that the fit smooths (misfit 4 to 42 % there against 1.4 to 6 % at 0.9 and 1.3 V). A fit that misses the reading by more than 60 % fails.
+
+   The tests prove the method on two loops of known margins with an amplifier node of 300 kOhm and a series zero, like the regulator's, and a 1 GHz current in both runs that stands for the ring (``tests/cases/reg_loop``). The wide loop has 60.63 degrees and 18.86 dB, and the method reads 60.18 and 18.91 directly and about 60.1 and 18.7 from the fit. The narrow loop has 41.25 degrees and 9.93 dB, and the method reads 41.17 and 9.92, and 42.5 and 9.5 from the fit.
+
+   With ``.options klu`` the run at tt and vctrl 0.9 V took 17.1 s of analysis against 20.2 s with the sparse solver, with the same figures to 0.01 degree and 0.01 dB.
+
+.. list-table:: ``reg_loop``, phase margin (deg), gain margin (dB) and crossover (MHz), commit e7af542
+   :header-rows: 1
+
+   * - Corner
+     - vctrl 0.5 V
+     - vctrl 0.9 V
+     - vctrl 1.3 V
+   * - tt
+     - 51.5, 20.1, 35.7
+     - 70.5, 19.8, 34.0
+     - 90.4, 21.4, 30.5
+   * - ss_cold
+     - 50.0, 19.0, 33.8
+     - 68.8, 18.6, 34.1
+     - 93.6, 21.0, 24.4
+   * - ss_hot
+     - 54.4, 24.6, 27.6
+     - 68.2, 19.4, 31.3
+     - 96.0, 21.3, 20.1
+   * - ff_cold
+     - 56.3, 14.4, 44.4
+     - 73.7, 20.8, 28.3
+     - 87.4, 19.6, 39.7
+   * - ff_hot
+     - 68.7, 27.5, 34.2
+     - 77.3, 20.3, 33.9
+     - 91.6, 21.8, 31.4
+
+.. list-table:: vring from the same runs: mean error over 30 to 40 ns, largest error from 10 ns after enable on (both in % of 8/9 vdd), and the shunt's current (mA)
+   :header-rows: 1
+
+   * - Corner
+     - vctrl 0 V
+     - vctrl 0.5 V
+     - vctrl 0.9 V
+     - vctrl 1.3 V
+   * - tt
+     - 0.25, 0.35, 0.29
+     - 0.22, 0.33, 0.28
+     - 0.30, 1.67, 0.32
+     - 0.82, 1.82, 0.83
+   * - ss_cold
+     - 0.59, 0.67, 0.28
+     - 0.57, 0.67, 0.28
+     - 0.68, 2.57, 0.36
+     - 1.66, 3.59, 1.32
+   * - ss_hot
+     - 0.28, 0.33, 0.22
+     - 0.11, 0.21, 0.19
+     - 0.25, 3.20, 0.45
+     - 1.27, 3.36, 1.00
+   * - ff_cold
+     - -0.03, 0.28, 0.27
+     - -0.03, 0.23, 0.27
+     - -0.02, 0.25, 0.15
+     - 0.35, 0.57, 0.46
+   * - ff_hot
+     - -0.23, 0.94, 0.31
+     - -0.83, 0.91, 0.09
+     - -0.28, 0.81, 0.28
+     - 0.16, 0.98, 0.62
+
+   The mean error at vctrl 1.3 V is mostly the end of the settling, not an offset: at ss_cold vring still falls by 0.2 % between 28 and 39 ns, while the integrator moves aout by the 0.25 V that the shunt's degeneration asks at 1.3 mA.
+
+Power-up
+   ``reg_powerup`` ramps the supply from 0 V in 10 us with en low and raises en at 12 us. vring is within -0.35 to +0.16 % of its level when en rises at every corner, and the ring then reaches full swing in 4.3 (ff) to 7.1 ns (ss_hot).
+
+Start-up with the regulator
+   ``startup`` at every corner, with its 12 mismatch samples at each, gave full swing in 5.55 ns at tt and 7.12 ns at ss_hot (7.26 ns in the worst sample), no latch at vctrl 0.9 and 1.3 V in any sample, and conv_startup 7.25 ns at ss_hot. At ss_cold the converter's clock started only after 17.9 ns at vctrl 1.3 V and in some samples at 0.9 V, and at its 1.0 GHz trim (vctrl 1.01 V) it did not toggle within 20 ns, so ``current`` fails there. Its first cross-coupled pair stays latched because the amplifiers' outputs swing only from 0.47 to 1.02 V under a vring of 1.52 V. The same circuit with the first cut of the regulator, whose vring sat 30 mV higher, toggled at 1.01 V and also failed at 1.3 V.
+
+Noise of the reference
+   A ``.noise`` run at the DC point with en high at tt shows the divider's resistors making thermal noise: vref carries 61 nV/rtHz at 1 kHz, 57 at 100 kHz, 15 at 1 MHz and 1.7 at 10 MHz, and the nine segments give 38.4 of its 39.6 uV from 1 kHz to 100 MHz. On vring the same run gives 42 nV/rtHz at 1 MHz, and the sense divider, whose 9 kOhm at vsense the loop passes up to its crossover, gives 143 of vring's 228 uV over that band.
+
+Sizing attempts
+   Every attempt below is one run from enable at vctrl 0.9 V on the schematic, on a scratch copy of the netlist, read as the largest error of vring from 10 ns after enable on.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - tt
+        - ss_hot
+        - Outcome
+      * - First cut of commit 792017f: plain PMOS diode for the feed, 2/0.15 um shunt
+        - -5.2 % at 12 to 15 ns, within 0.3 % after 40 ns
+        - not run
+        - the feed's gate moved on the replica's 80 uA and lagged the ring by 4 to 5 ns
+      * - Replica follower and boost, NMOS pair behind source followers, 6/0.15 um shunt
+        - +3.0 %
+        - not run
+        - the followers' shift left the tail at 0.12 V and the shunt's loop weak
+      * - Sense divider, zero at 17 MHz, 20/0.15 um shunt
+        - +2.3 %
+        - +3.7 %
+        - the boost held the feed 40 to 50 % high after enable
+      * - Bleed on the boost, XMRF at 6 um
+        - +1.4 %
+        - +3.4 %
+        - the shunt was off in standby at ss_hot, vring sagged by 0.85 % and the integrator wound down before enable
+      * - Standing sink on the replica, bleed of one bias unit (commit 0bd810f)
+        - +1.4 %
+        - +3.0 %
+        - the running loop read 36 degrees at tt and 0.9 V, and 41 at 0.5 V
+      * - Degenerated shunt, zero at 16 MHz, XMRD at 60 um (kept, e7af542)
+        - +1.7 %
+        - +3.2 %
+        - 50 to 96 degrees and at least 14.4 dB everywhere, settling missed at ss
+      * - Amplifier current 1.5 times
+        - +1.8 %
+        - +3.2 %
+        - 47.1 degrees at ss_cold and 0.5 V, no gain in settling, not kept
+
+Design failures
+   Input pair at vring's level. With the pair's gates at 1.5 to 1.7 V and a PMOS mirror load, the tail sits near 0.9 V and the mirror's diode near 1.0 V, so the pair runs with 0.1 V of VDS. Source followers shifted the inputs by 0.84 V and left the tail at 0.09 V. The inputs now come from the two dividers at 1.0 V.
+
+   Loop at a DC point. On commit 0bd810f a DC point with en high carried the running feed current within 1 % at vctrl 0.9 and 1.3 V, but 11 to 18 % more core current (32 % less at ss_cold and 0.5 V) and a converter current 65 % lower to 39 % higher than the running means, so its shunt current was 0.14 to 4.9 times the running one. At tt and 0.9 V double injection at the shunt's gate read 68.8 degrees there, and 43.7 with a bench source that returned the difference so that the shunt carried its running current, where the step in the running circuit read 36. The margins therefore come from the step in the running circuit.
+
+   Truncated ringing. With the phase margin near 36 degrees the step response still rang at the end of the 24 ns window, and the direct reading's phase jumped by more than 300 degrees between 80 and 150 MHz. A supply source of 0.02 Ohm in place of 0.5 Ohm changed nothing, so the divider's draw at f/8 was not the cause. The kept loop rings out within the window, with the shunt's change at the end within 0.75 to 1.12 times the injected step.
+
+   Boost held on. With no bleed the boost's diode node fell back slowly below its threshold, XMRK kept sinking from the feed's gate for several nanoseconds, and the feed stayed 40 to 50 % above its final current for 2 ns at tt and ss_hot. The bleed of one bias unit pulls the node to vss within about 2 ns of the replica's drain recovering.
+
+   Shunt gm at high current. Without degeneration the crossover rose from 48 MHz at 0.5 V to 103 MHz at 1.3 V at tt. XRSH holds it between 20 and 45 MHz over every corner and vctrl.
+
+Planted fault
+   ``tests/faults/reg_compensation.patch`` ties XCZ to amid instead of cz. On a patched copy, ``reg_loop`` read 26.0 degrees at tt and vctrl 0.9 V, 29.4 degrees and 3.0 dB at ss_cold and 1.3 V, and at the other corners at 0.9 V its fit failed, so the row reg_pm_mid fails while the clean circuit reads 68.2 to 77.3 degrees there.
+
+What is still missed
+   reg_settle: at ss_cold and ss_hot vring still strays up to 2.6 to 3.6 % above its level from 10 ns after enable on (1.8 % at tt, at most 1.0 % at ff). The ring reaches full swing 6.5 to 7.1 ns after enable at ss, so the 10 ns mark comes 3 ns after the ring's current step, and the overshoot then decays with the integrator's zero. In a scratch run with an ideal buffer from the replica's diode to the feed's gate, ss_hot still overshot by 2.9 %, because the feed follows ngate while the ring's current follows vbp, which settles later. A faster zero costs phase at vctrl 0.5 V, where the margin is 50 degrees.
+
+CPU time
+   On the schematic ``reg_loop`` at five corners made 35 runs of 40 ns, 303 s of analysis (170 s in the 20 runs without the step), and ``reg_powerup`` 32 s. The whole ``signoff sim`` of the two benches took 363 CPU seconds. The extracted core runs about three times slower, so ``reg_loop`` would take about 16 CPU minutes on it.

@@ -31,20 +31,21 @@ XRB vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=97 $ about 9 uA into the di
 XMBN nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of every sink below
 
 * proportional feed
-* XMRD carries a third of the NMOS mirror's current at about the feed's own VSD,
-* because XMRF holds its drain one VGS above its gate, so the feed copies it by
-* width at every corner. XMRF only pulls the gate up. When ngate steps at enable,
+* XMRD carries a third of the NMOS mirror's current at 0.3 to 0.5 V of VSD, near
+* the feed's 0.18 to 0.24 V and far from a plain diode's 1 V, because XMRF holds
+* its drain one VGS above its gate. The feed then copies it nearly by width at
+* every corner. XMRF only pulls the gate up. When ngate steps at enable,
 * XMRB sees the replica's drain fall and XMRK pulls the gate down until the drain
 * recovers, and the bleed then turns the boost off within a nanosecond.
 XMRP d ngate vss vss sky130_fd_pr__nfet_01v8 w=46.8 l=1.75 nf=3 ad=9.05 as=9.05 pd=102.6 ps=102.6 $ a third of XMND, 0.53 ns of start-up on ngate
 XMRD d g vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=3 ad=11.6 as=11.6 pd=131.2 ps=131.2 $ feed over replica 36 by width, 5 to 10 % above the ring's need at ff
-XMRF vdd d g vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ its VGS sets the replica's VSD near 0.25 V
+XMRF vdd d g vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ its VGS sets the replica's VSD
 XMRS g nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a fraction of a microampere, only holds the follower on
 XMRB k d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while the replica's drain sits within |VTP| of vdd
 XMRN k k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost diode
 XMRK g k vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the diode, moves 5 pF of feed gate by 0.2 V in about 1 ns
 XMRKB k nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bleed of one bias unit
-XMF1 vring g vdd vdd sky130_fd_pr__pfet_01v8 w=540 l=0.25 nf=30 ad=78.3 as=78.3 pd=1090 ps=1090 $ with XMF2 to XMF4 W/L 8640, VSD above VDSAT at 7 mA (ss_cold) with 0.19 V; 8 %/100mV of output conductance at 3 mA
+XMF1 vring g vdd vdd sky130_fd_pr__pfet_01v8 w=540 l=0.25 nf=30 ad=78.3 as=78.3 pd=1090 ps=1090 $ with XMF2 to XMF4 W/L 8640: 0.18 V of VSD against 0.15 V of VDSAT at 5.5 mA (ss_cold, vctrl 1.3 V), 7 %/100mV of output conductance at 3 mA
 XMF2 vring g vdd vdd sky130_fd_pr__pfet_01v8 w=540 l=0.25 nf=30 ad=78.3 as=78.3 pd=1090 ps=1090 $ same as XMF1
 XMF3 vring g vdd vdd sky130_fd_pr__pfet_01v8 w=540 l=0.25 nf=30 ad=78.3 as=78.3 pd=1090 ps=1090 $ same as XMF1
 XMF4 vring g vdd vdd sky130_fd_pr__pfet_01v8 w=540 l=0.25 nf=30 ad=78.3 as=78.3 pd=1090 ps=1090 $ same as XMF1
@@ -73,7 +74,7 @@ XCZ vss cz vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58
 
 * shunt
 XMSH vring aout shs vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=41.16 ps=41.16 $ weak inversion up to about 0.5 mA, so its gate moves little between standby and the trim
-XRSH shs vss vss sky130_fd_pr__res_high_po w=5.73 l=2 $ about 190 Ohm, holds the shunt's gm near 4 mS at 1.6 mA, so the crossover falls at high vctrl
+XRSH shs vss vss sky130_fd_pr__res_high_po w=5.73 l=2 $ about 190 Ohm, 2.6 mS of shunt gm at 0.67 mA where the bare device has 6 mS, so the crossover stays put at high vctrl
 
 * decoupling
 XCR vss vring vss vss sky130_fd_pr__nfet_01v8 w=900 l=10 nf=45 ad=130.5 as=130.5 pd=1812 ps=1812 $ 75 pF, 9000 um2 of gate; with XCREF and XCZ 9400 um2
