@@ -1,4 +1,4 @@
-"""Ring regulator: vring's level and settling, and the shunt loop's margins from a current step in the running circuit."""
+"""Ring regulator: vring's level and settling, and the shunt loop's margins from a current pulse in the running circuit."""
 
 import math
 import re
@@ -17,26 +17,31 @@ SETTLE = 10e-9
 MEAN_SPAN = 10e-9
 STEP = 5e-12
 
-# The step comes once the ring runs, and the paired run without it, identical up
-# to the step, is subtracted, so the ring's own ripple and vring's remaining drift
-# cancel because the runs are deterministic.
+# The pulse comes once the ring runs, and the paired run without it, identical up
+# to the pulse, is subtracted, so the ring's own ripple and vring's remaining drift
+# cancel because the runs are deterministic. A pulse rather than a step, because
+# the loop's integrator brings vring's area after a pulse back to zero, so the
+# ring's phase, which the disturbance moves, returns too and leaves no growing
+# ripple in the difference. Its spectrum has its first zero at 1.7 GHz, above the
+# band that is read.
 INJECT = 16e-9
 EDGE = 100e-12
-INJECT_GATE = 0.8
+WIDTH = 0.5e-9
+INJECT_GATE = 1.2
 RSUPPLY = float(__import__("os").environ.get("REG_RSUPPLY", "0.5"))
 
-# The loop is read from 5 MHz, a tenth of the lowest crossover, to 2 GHz.
-FREQUENCIES = numpy.geomspace(5e6, 2e9, 400)
+# The loop is read from 5 MHz, a tenth of the lowest crossover, to 1.5 GHz.
+FREQUENCIES = numpy.geomspace(5e6, 1.5e9, 400)
 
-# The reading is fitted by one zero over four poles up to 1 GHz. Below vctrl
-# 0.9 V the ring runs at 30 to 220 MHz, inside the band, and the step moves its
-# phase, which leaves a ripple in the difference of the runs that the fit smooths.
-# Three poles above the zero give the phase its fall through -180 degrees.
+# The reading is fitted by one zero over four poles up to 1 GHz, which smooths
+# what is left of the ring's ripple at vctrl 0.5 V, where the ring runs at 30 to
+# 220 MHz, inside the band. Three poles above the zero give the phase its fall
+# through -180 degrees.
 FIT_BAND = (5e6, 1e9)
 FIT_ORDER = (1, 4)
 FIT_SCALE = 2 * numpy.pi * 100e6
 FIT_ITERATIONS = 8
-# A loop that rings on past the window reads as noise, and no fit follows it.
+# A fit that misses the reading by more than this share is not used.
 FIT_MISFIT = 0.6
 
 FEEDS = re.compile(r"(?i)^xmf\d+$")
@@ -54,8 +59,8 @@ Venable en_source 0 PWL(0 0 {enable}n 0 {rise}n {{vdd}})
 Renable en_source en 100
 Xdut vdd vss en vctrl clk clk_div8 bukit_clock
 Cclk clk vss 50f
-* current step into vring through a kit NMOS, whose gate stays at 0 V in the paired run
-Vinject inject_source 0 PWL(0 0 {inject}n 0 {inject_end}n {gate})
+* current pulse into vring through a kit NMOS, whose gate stays at 0 V in the paired run
+Vinject inject_source 0 PWL(0 0 {inject}n 0 {rise_end}n {gate} {fall}n {gate} {fall_end}n 0)
 Rinject inject_source inject_gate 1k
 Xinject xdut.vring inject_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .options method=gear klu interp
@@ -100,24 +105,19 @@ def rail_figures(time, vring, vdd, enable=ENABLE, settle=SETTLE, span=MEAN_SPAN,
 
 
 def spectrum(time, values, start, frequencies):
-    """Fourier transform from start on of the derivative of values, a step response taken as an impulse response.
-
-    The derivative of a settled step response decays to zero, so the transform
-    of the run's window stands for the whole response.
-    """
+    """Fourier transform from start on of values, the response to a pulse, which decays to zero within the run."""
     time, values = numpy.asarray(time, dtype=float), numpy.asarray(values, dtype=float)
     first = int(numpy.searchsorted(time, start))
     if len(time) - first < 16:
-        raise ValueError("too few points after the step")
-    # keep the last point before the step, so that no part of its edge is lost
+        raise ValueError("too few points after the pulse")
+    # keep the last point before the pulse, so that no part of its edge is lost
     t, v = time[max(first - 1, 0):], values[max(first - 1, 0):]
-    slope = numpy.diff(v) / numpy.diff(t)
     middle, width = (t[1:] + t[:-1]) / 2 - start, numpy.diff(t)
-    return numpy.exp(-2j * numpy.pi * numpy.outer(frequencies, middle)) @ (slope * width)
+    return numpy.exp(-2j * numpy.pi * numpy.outer(frequencies, middle)) @ ((v[1:] + v[:-1]) / 2 * width)
 
 
 def loop_gain(time, shunt, injected, start, frequencies=FREQUENCIES):
-    """Loop gain of the shunt loop from the changes that a current step made to the shunt's and the injector's currents.
+    """Loop gain of the shunt loop from the changes that a current pulse made to the shunt's and the injector's currents.
 
     vring's node takes the injected current, and the shunt answers it through the
     loop, so the shunt's change over the part that the node's own impedance takes
@@ -128,7 +128,7 @@ def loop_gain(time, shunt, injected, start, frequencies=FREQUENCIES):
     s = spectrum(time, shunt, start, frequencies)
     j = spectrum(time, injected, start, frequencies)
     if numpy.max(numpy.abs(j)) <= 0:
-        raise ValueError("the injected current does not step")
+        raise ValueError("no current was injected")
     return -s / (j + s)
 
 
@@ -194,6 +194,8 @@ def margins(frequency, gain):
     share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
     crossover = math.exp(log_f[k] + share * (log_f[k + 1] - log_f[k]))
     phase_margin = 180 + phase[k] + share * (phase[k + 1] - phase[k])
+    if not -180 < phase_margin <= 180:
+        raise ValueError("the reading's phase slips by a turn below the crossover, so it is not continuous")
 
     below = numpy.nonzero((phase[:-1] > -180) & (phase[1:] <= -180) & (frequency[:-1] >= crossover))[0]
     if not len(below):
@@ -208,7 +210,8 @@ def margins(frequency, gain):
 def run(name, vctrl, vdd, feeds, gate):
     saved = ["v(xdut.vring)", "v(vdd)", probe(SHUNT, "n"), INJECTOR] + [probe(n, "p") for n in feeds]
     body = CIRCUIT.format(vctrl=f"{vctrl:.4f}", vdd=f"{vdd:.4f}", rsupply=RSUPPLY, enable=f"{ENABLE * 1e9:g}", rise=f"{ENABLE * 1e9 + 0.1:g}",
-                          inject=f"{INJECT * 1e9:g}", inject_end=f"{(INJECT + EDGE) * 1e9:g}", gate=f"{gate:g}",
+                          inject=f"{INJECT * 1e9:g}", rise_end=f"{(INJECT + EDGE) * 1e9:g}", fall=f"{(INJECT + EDGE + WIDTH) * 1e9:g}",
+                          fall_end=f"{(INJECT + 2 * EDGE + WIDTH) * 1e9:g}", gate=f"{gate:g}",
                           step=f"{STEP * 1e12:g}", stop=f"{STOP * 1e9:g}", saved=" ".join(saved))
     return spice.simulate(name, body, saved)
 
@@ -220,7 +223,7 @@ def main():
     print(f"reg_loop at {corner['name']}, vctrl {vctrl:g} V", flush=True)
     feeds = feed_devices(spice.cells())
 
-    # level, settling and running currents, from the run without the step
+    # level, settling and running currents, from the run without the pulse
     plain = run("reg_plain", vctrl, vdd, feeds, 0.0)
     time = plain["time"]
     start = time[-1] - MEAN_SPAN
@@ -237,44 +240,53 @@ def main():
     if shunt <= 0:
         raise RuntimeError("the shunt carries no current while the ring runs, so the loop has no working point")
 
-    # the same run with the step
-    stepped = run("reg_step", vctrl, vdd, feeds, INJECT_GATE)
-    if len(stepped["time"]) != len(time) or numpy.max(numpy.abs(stepped["time"] - time)) > 1e-15:
+    # the same run with the pulse
+    pulsed = run("reg_pulse", vctrl, vdd, feeds, INJECT_GATE)
+    if len(pulsed["time"]) != len(time) or numpy.max(numpy.abs(pulsed["time"] - time)) > 1e-15:
         raise RuntimeError("the two runs do not share their time points")
     before = time < INJECT
-    drift = numpy.max(numpy.abs(stepped["v(xdut.vring)"][before] - plain["v(xdut.vring)"][before]))
+    drift = numpy.max(numpy.abs(pulsed["v(xdut.vring)"][before] - plain["v(xdut.vring)"][before]))
     if drift > 1e-6:
-        raise RuntimeError(f"the runs differ by {drift * 1e3:.3f} mV before the step, so they are not paired")
-    shunt_change = stepped[probe(SHUNT, "n")] - plain[probe(SHUNT, "n")]
-    injected = stepped[INJECTOR] - plain[INJECTOR]
-    rail_change = stepped["v(xdut.vring)"] - plain["v(xdut.vring)"]
-    tail = time >= time[-1] - 2e-9
-    print(f"step: {numpy.mean(injected[tail]) * 1e6:.2f} uA injected, shunt {numpy.mean(shunt_change[tail]) * 1e6:+.2f} uA, "
-          f"vring {numpy.min(rail_change) * 1e3:+.3f} mV at most, {numpy.mean(rail_change[tail]) * 1e3:+.4f} mV at the end")
+        raise RuntimeError(f"the runs differ by {drift * 1e3:.3f} mV before the pulse, so they are not paired")
+    shunt_change = pulsed[probe(SHUNT, "n")] - plain[probe(SHUNT, "n")]
+    injected = pulsed[INJECTOR] - plain[INJECTOR]
+    rail_change = pulsed["v(xdut.vring)"] - plain["v(xdut.vring)"]
+    after = time >= INJECT
+    charge = float(numpy.trapezoid(injected[after], time[after]))
+    returned = float(numpy.trapezoid(shunt_change[after], time[after]))
+    print(f"pulse: {numpy.max(injected) * 1e6:.1f} uA peak, {charge * 1e15:.1f} fC injected, {-returned * 1e15:.1f} fC given back by the shunt, "
+          f"vring {numpy.min(rail_change) * 1e3:+.3f} mV at most, {rail_change[-1] * 1e3:+.4f} mV at the end")
     gain = loop_gain(time, shunt_change, injected, INJECT)
     try:
         direct = margins(FREQUENCIES, gain)
         print(f"direct reading: phase margin {direct[0]:.2f} deg, gain margin {direct[1]:.2f} dB, crossover {direct[2] / 1e6:.2f} MHz")
     except ValueError as problem:
+        direct = None
         print(f"direct reading: {problem}")
     numerator, denominator = fit_loop(FREQUENCIES, gain)
-    model = fitted_gain(numerator, denominator, FREQUENCIES)
+    inside = (FREQUENCIES >= FIT_BAND[0]) & (FREQUENCIES <= FIT_BAND[1])
+    model = fitted_gain(numerator, denominator, FREQUENCIES[inside])
     # judge the fit where the reading stands clear of the ring's ripple
-    inside = (FREQUENCIES >= FIT_BAND[0]) & (FREQUENCIES <= FIT_BAND[1]) & (numpy.abs(gain) >= 0.1)
-    misfit = numpy.sqrt(numpy.mean(numpy.abs(model[inside] / gain[inside] - 1) ** 2))
+    clear = numpy.abs(gain[inside]) >= 0.1
+    misfit = numpy.sqrt(numpy.mean(numpy.abs(model[clear] / gain[inside][clear] - 1) ** 2))
     print("fitted poles (MHz): " + ", ".join(f"{p.real:.2f}{p.imag:+.2f}j" for p in roots_mhz(denominator)))
     print("fitted zeros (MHz): " + ", ".join(f"{z.real:.2f}{z.imag:+.2f}j" for z in roots_mhz(numerator)))
     print(f"fit_misfit_pct = {100 * misfit:.2f}")
-    if not misfit <= FIT_MISFIT:
-        raise RuntimeError(f"the fit misses the reading by {misfit:.0%} where |T| is above 0.1, so the loop's margins cannot be read")
     # A right-half-plane pole below the band only trades the sign of the fitted
     # gain against the integrator's low pole, and looks the same in the band.
-    unstable = [p for p in roots_mhz(denominator) if p.real > 0 and abs(p) * 1e6 >= FIT_BAND[0]]
-    if unstable:
-        raise RuntimeError(f"the fitted loop gain has a pole in the right half plane at {unstable[0]:.2f} MHz")
-    phase_margin, gain_margin, crossover, phase_crossover = margins(FREQUENCIES, model)
+    unstable = [p for p in roots_mhz(denominator) if p.real > 0 and FIT_BAND[0] <= abs(p) * 1e6 <= FIT_BAND[1]]
+    if misfit <= FIT_MISFIT and not unstable:
+        phase_margin, gain_margin, crossover, phase_crossover = margins(FREQUENCIES[inside], model)
+    elif direct is not None:
+        # A loop that rings on past the window defeats the fit. Its reading is then
+        # the direct one, which is the measurement itself, unsmoothed.
+        print("the fit does not follow the reading" + (f" and has a pole at {unstable[0]:.2f} MHz" if unstable else "")
+              + ", so the margins are the direct reading's")
+        phase_margin, gain_margin, crossover, phase_crossover = direct
+    else:
+        raise RuntimeError("neither the fit nor the direct reading gives the loop's margins")
     index = int(numpy.argmin(numpy.abs(FREQUENCIES - 10.7e6)))
-    print(f"loop gain {abs(model[index]):.2f} at 10.7 MHz")
+    print(f"loop gain {abs(gain[index]):.2f} at 10.7 MHz, as read")
     print(f"crossover_mhz = {crossover / 1e6:.2f}")
     print(f"phase_crossover_mhz = {phase_crossover / 1e6:.2f}")
     print(f"phase_margin_deg = {phase_margin:.2f}")

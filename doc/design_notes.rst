@@ -1053,13 +1053,15 @@ Budgets
    The MOS capacitors hold 9400 um2 of gate: 9000 um2 (75 pF) on vring, 360 um2 on vref and 40 um2 in XCZ. At the 1.0 GHz trim at tt the macro draws 4.53 mA, the regulator's own branches take 241 uA (amplifier 99, replica branch 99, sense divider 41 and reference 2 uA), and the shunt carries 16.5 % of the ring and converter's current (``current`` bench). The feed's VSD is 0.18 V against a VDSAT of 0.15 V at 5.5 mA at ss_cold and vctrl 1.3 V, and 0.24 V against 0.19 V at 8.2 mA at ff_hot (DC points), so the feed keeps 30 to 45 mV above VDSAT, short of the 50 mV line of the headroom stack.
 
 Loop measurement
-   ``reg_loop`` runs the macro for 40 ns from an enable at 2 ns, twice. The second run steps a kit NMOS (2/0.5 um, gate from 0 to 0.8 V through 1 kOhm with a 100 ps edge) from vring to vss at 16 ns, which sinks 12 to 17 uA. Up to the step the runs are identical, so their difference after it holds only the step's response. vring's node takes the injected current J less what the shunt S gives back, so T = -S / (J + S) is the loop gain broken at the shunt's drain, from two measured currents and no model of vring's impedance. The bench reads T from the transforms of the two currents' derivatives from 5 MHz to 2 GHz, fits one zero over four poles to it up to 1 GHz, and takes the margins from the fit. The direct reading is printed beside it. At vctrl 0.5 V the ring runs at 26 to 220 MHz, inside the band, and the step moves its phase, which leaves a ripple in the difference that the fit smooths (misfit 4 to 42 % there against 1.4 to 6 % at 0.9 and 1.3 V). A fit that misses the reading by more than 60 % fails.
+   ``reg_loop`` runs the macro for 40 ns from an enable at 2 ns, twice. The second run pulses a kit NMOS (2/0.5 um, gate to 1.2 V through 1 kOhm for 0.5 ns with 100 ps edges) from vring to vss at 16 ns, which sinks 135 to 165 uA at its peak, about 75 fC in all. Up to the pulse the runs are identical, so their difference after it holds only the pulse's response. vring's node takes the injected current J less what the shunt S gives back, so T = -S / (J + S) is the loop gain broken at the shunt's drain, from two measured currents and no model of vring's impedance. The bench reads T from the two currents' transforms from 5 MHz to 1.5 GHz, fits one zero over four poles to it up to 1 GHz, and takes the margins from the fit, whose misfit was 0.8 to 8.2 % in every run below. The direct reading is printed beside it, and it takes the fit's place where the fit misses it by more than 60 % or has a right-half-plane pole in the band, which only a loop that rings past the run's end has shown.
 
-   The tests prove the method on two loops of known margins with an amplifier node of 300 kOhm and a series zero, like the regulator's, and a 1 GHz current in both runs that stands for the ring (``tests/cases/reg_loop``). The wide loop has 60.63 degrees and 18.86 dB, and the method reads 60.18 and 18.91 directly and about 60.1 and 18.7 from the fit. The narrow loop has 41.25 degrees and 9.93 dB, and the method reads 41.17 and 9.92, and 42.5 and 9.5 from the fit.
+   A pulse rather than a step, because the loop's integrator brings vring's area after a pulse back to zero, so the ring's phase, which the disturbance moves, returns as well. After a step the ring's phase drifts on, and at vctrl 0.5 V, where the ring runs at 26 to 220 MHz inside the band, the step's difference kept a ripple that the fit missed by 13 to 42 %. The same points read 3 to 8 % with the pulse.
 
-   With ``.options klu`` the run at tt and vctrl 0.9 V took 17.1 s of analysis against 20.2 s with the sparse solver, with the same figures to 0.01 degree and 0.01 dB.
+   The tests prove the method on two loops of known margins with an amplifier node of 300 kOhm and a series zero, like the regulator's, and a 1 GHz current in both runs that stands for the ring (``tests/cases/reg_loop``). The wide loop has 60.63 degrees and 18.86 dB, and the method reads 60.12 and 19.00 directly and 60.09 and 18.71 from the fit. The narrow loop has 41.25 degrees and 9.93 dB, and the method reads 41.17 and 9.92 directly and 42.52 and 9.51 from the fit.
 
-.. list-table:: ``reg_loop``, phase margin (deg), gain margin (dB) and crossover (MHz), commit e7af542
+   With ``.options klu`` the step version of the bench at tt and vctrl 0.9 V took 17.1 s of analysis against 20.2 s with the sparse solver, with the same figures to 0.01 degree and 0.01 dB.
+
+.. list-table:: ``reg_loop``, phase margin (deg), gain margin (dB) and crossover (MHz), circuit of e7af542 read with the pulse
    :header-rows: 1
 
    * - Corner
@@ -1067,25 +1069,25 @@ Loop measurement
      - vctrl 0.9 V
      - vctrl 1.3 V
    * - tt
-     - 51.5, 20.1, 35.7
-     - 70.5, 19.8, 34.0
-     - 90.4, 21.4, 30.5
+     - 54.0, 22.7, 35.2
+     - 69.4, 20.3, 36.4
+     - 90.6, 22.1, 30.3
    * - ss_cold
-     - 50.0, 19.0, 33.8
-     - 68.8, 18.6, 34.1
-     - 93.6, 21.0, 24.4
+     - 52.4, 21.1, 34.0
+     - 67.3, 19.5, 36.5
+     - 96.9, 22.4, 24.4
    * - ss_hot
-     - 54.4, 24.6, 27.6
-     - 68.2, 19.4, 31.3
-     - 96.0, 21.3, 20.1
+     - 57.4, 23.6, 26.0
+     - 67.0, 20.0, 31.1
+     - 98.1, 22.1, 19.5
    * - ff_cold
-     - 56.3, 14.4, 44.4
-     - 73.7, 20.8, 28.3
-     - 87.4, 19.6, 39.7
+     - 54.3, 20.8, 44.7
+     - 75.7, 22.7, 30.8
+     - 86.7, 20.8, 40.2
    * - ff_hot
-     - 68.7, 27.5, 34.2
-     - 77.3, 20.3, 33.9
-     - 91.6, 21.8, 31.4
+     - 65.9, 23.8, 29.0
+     - 73.2, 20.8, 35.4
+     - 90.5, 22.9, 30.8
 
 .. list-table:: vring from the same runs: mean error over 30 to 40 ns, largest error from 10 ns after enable on (both in % of 8/9 vdd), and the shunt's current (mA)
    :header-rows: 1
@@ -1174,19 +1176,21 @@ Sizing attempts
 Design failures
    Input pair at vring's level. With the pair's gates at 1.5 to 1.7 V and a PMOS mirror load, the tail sits near 0.9 V and the mirror's diode near 1.0 V, so the pair runs with 0.1 V of VDS. Source followers shifted the inputs by 0.84 V and left the tail at 0.09 V. The inputs now come from the two dividers at 1.0 V.
 
-   Loop at a DC point. On commit 0bd810f a DC point with en high carried the running feed current within 1 % at vctrl 0.9 and 1.3 V, but 11 to 18 % more core current (32 % less at ss_cold and 0.5 V) and a converter current 65 % lower to 39 % higher than the running means, so its shunt current was 0.14 to 4.9 times the running one. At tt and 0.9 V double injection at the shunt's gate read 68.8 degrees there, and 43.7 with a bench source that returned the difference so that the shunt carried its running current, where the step in the running circuit read 36. The margins therefore come from the step in the running circuit.
+   Loop at a DC point. On commit 0bd810f a DC point with en high carried the running feed current within 1 % at vctrl 0.9 and 1.3 V, but 11 to 18 % more core current (32 % less at ss_cold and 0.5 V) and a converter current 65 % lower to 39 % higher than the running means, so its shunt current was 0.14 to 4.9 times the running one. At tt and 0.9 V double injection at the shunt's gate read 68.8 degrees there, and 43.7 with a bench source that returned the difference so that the shunt carried its running current, where the step in the running circuit read 36. The margins therefore come from a current injected in the running circuit.
 
-   Truncated ringing. With the phase margin near 36 degrees the step response still rang at the end of the 24 ns window, and the direct reading's phase jumped by more than 300 degrees between 80 and 150 MHz. A supply source of 0.02 Ohm in place of 0.5 Ohm changed nothing, so the divider's draw at f/8 was not the cause. The kept loop rings out within the window, with the shunt's change at the end within 0.75 to 1.12 times the injected step.
+   Ring's phase in a step's difference. See the loop measurement above: the step left a ripple at the ring's own frequency below vctrl 0.9 V, and a pulse now takes its place.
+
+   Truncated ringing. With the phase margin near 36 degrees the step response still rang at the end of the 24 ns window, and the direct reading's phase jumped by more than 300 degrees between 80 and 150 MHz. A supply source of 0.02 Ohm in place of 0.5 Ohm changed nothing, so the divider's draw at f/8 was not the cause. The kept loop rings out within the window: with the step version of the bench the shunt's change at the end was 0.75 to 1.12 times the injected step.
 
    Boost held on. With no bleed the boost's diode node fell back slowly below its threshold, XMRK kept sinking from the feed's gate for several nanoseconds, and the feed stayed 40 to 50 % above its final current for 2 ns at tt and ss_hot. The bleed of one bias unit pulls the node to vss within about 2 ns of the replica's drain recovering.
 
    Shunt gm at high current. Without degeneration the crossover rose from 48 MHz at 0.5 V to 103 MHz at 1.3 V at tt. XRSH holds it between 20 and 45 MHz over every corner and vctrl.
 
 Planted fault
-   ``tests/faults/reg_compensation.patch`` ties XCZ to amid instead of cz. On a patched copy, ``reg_loop`` read 26.0 degrees at tt and vctrl 0.9 V, 29.4 degrees and 3.0 dB at ss_cold and 1.3 V, and at the other corners at 0.9 V its fit failed, so the row reg_pm_mid fails while the clean circuit reads 68.2 to 77.3 degrees there.
+   ``tests/faults/reg_compensation.patch`` ties XCZ to aout instead of cz, so the loop loses its zero. On a patched copy, ``reg_loop`` at vctrl 0.9 V read 42.8 degrees at tt, 46.6 at ss_cold, 50.3 at ss_hot, 50.4 at ff_cold and 42.3 at ff_hot, so the row reg_pm_mid fails at tt and ff_hot while the clean circuit reads 67.0 to 75.7 degrees there. At vctrl 0.5 V the same slip read 36 to 47 degrees.
 
 What is still missed
-   reg_settle: at ss_cold and ss_hot vring still strays up to 2.6 to 3.6 % above its level from 10 ns after enable on (1.8 % at tt, at most 1.0 % at ff). The ring reaches full swing 6.5 to 7.1 ns after enable at ss, so the 10 ns mark comes 3 ns after the ring's current step, and the overshoot then decays with the integrator's zero. In a scratch run with an ideal buffer from the replica's diode to the feed's gate, ss_hot still overshot by 2.9 %, because the feed follows ngate while the ring's current follows vbp, which settles later. A faster zero costs phase at vctrl 0.5 V, where the margin is 50 degrees.
+   reg_settle: at ss_cold and ss_hot vring still strays up to 2.6 to 3.6 % above its level from 10 ns after enable on (1.8 % at tt, at most 1.0 % at ff). The ring reaches full swing 6.5 to 7.1 ns after enable at ss, so the 10 ns mark comes 3 ns after the ring's current step, and the overshoot then decays with the integrator's zero. The feed follows ngate while the ring's current follows vbp, which settles later, and a weaker boost (XMRK at 2 um) lowered the overshoot at 0.9 V to 2.3 % at ss_hot but raised vring's mean at ss_cold and 1.3 V to 1.91 %. A faster zero costs phase at vctrl 0.5 V, where the margin is 52 degrees.
 
 CPU time
-   On the schematic ``reg_loop`` at five corners made 35 runs of 40 ns, 303 s of analysis (170 s in the 20 runs without the step), and ``reg_powerup`` 32 s. The whole ``signoff sim`` of the two benches took 363 CPU seconds. The extracted core runs about three times slower, so ``reg_loop`` would take about 16 CPU minutes on it.
+   On the schematic ``reg_loop`` at five corners makes 35 runs of 40 ns (20 without the pulse, one at each vctrl, and 15 with it), about 300 s of analysis, and the whole ``signoff sim`` of it took 309 CPU seconds. ``reg_powerup`` took 32 s of analysis at five corners. The extracted core runs about three times slower, so ``reg_loop`` would take about 16 CPU minutes on it.

@@ -48,11 +48,13 @@ def test_rail_figures_refuse_a_short_run():
         reg_loop.rail_figures(time, rail(time), numpy.full_like(time, 1.8))
 
 
-def first_order_steps(gain, pole, step=50e-6, start=16e-9, edge=100e-12):
-    """Shunt and injected current changes of a loop T = gain / (1 + s / pole) after a current step at start."""
+def first_order_pulses(gain, pole, peak=150e-6, start=16e-9, edge=100e-12, width=0.5e-9):
+    """Shunt and injected current changes of a loop T = gain / (1 + s / pole) after a current pulse at start."""
     time = numpy.arange(0, 40e-9, 5e-12)
-    injected = step * numpy.clip((time - start) / edge, 0, 1)
-    # closed loop: the shunt takes T / (1 + T) of the step, with the pole moved to (1 + gain) pole
+    rise = numpy.clip((time - start) / edge, 0, 1)
+    fall = numpy.clip((time - start - edge - width) / edge, 0, 1)
+    injected = peak * (rise - fall)
+    # closed loop: the shunt takes T / (1 + T) of the pulse, with the pole moved to (1 + gain) pole
     rate, share = (1 + gain) * 2 * numpy.pi * pole, gain / (1 + gain)
     shunt = numpy.zeros_like(time)
     for k in range(1, len(time)):
@@ -65,7 +67,7 @@ def first_order_steps(gain, pole, step=50e-6, start=16e-9, edge=100e-12):
 @pytest.mark.parametrize("gain", [4.0, 8.0])
 def test_loop_gain_of_a_first_order_loop(gain):
     print(f"a first-order loop of gain {gain} and pole 20 MHz, read at 10 and 100 MHz")
-    time, shunt, injected, start = first_order_steps(gain, 20e6)
+    time, shunt, injected, start = first_order_pulses(gain, 20e6)
     frequencies = numpy.array([10e6, 100e6])
     measured = reg_loop.loop_gain(time, shunt, injected, start, frequencies)
     expected = gain / (1 + 1j * frequencies / 20e6)
@@ -73,16 +75,16 @@ def test_loop_gain_of_a_first_order_loop(gain):
 
 
 def test_loop_gain_sign_follows_the_shunt():
-    print("a shunt that adds to the step is positive feedback and reads with the opposite sign")
-    time, shunt, injected, start = first_order_steps(4.0, 20e6)
+    print("a shunt that adds to the pulse is positive feedback and reads with the opposite sign")
+    time, shunt, injected, start = first_order_pulses(4.0, 20e6)
     low = numpy.array([1e6])
     assert reg_loop.loop_gain(time, shunt, injected, start, low)[0].real > 0
     assert reg_loop.loop_gain(time, -shunt * 0.5, injected, start, low)[0].real < 0
 
 
-def test_loop_gain_refuses_no_step():
-    print("an injected current that does not step fails")
-    time, shunt, injected, start = first_order_steps(4.0, 20e6)
+def test_loop_gain_refuses_no_pulse():
+    print("a run with no injected current fails")
+    time, shunt, injected, start = first_order_pulses(4.0, 20e6)
     with pytest.raises(ValueError):
         reg_loop.loop_gain(time, shunt, numpy.zeros_like(injected), start)
 
@@ -153,14 +155,14 @@ def case_loop(values, frequencies):
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 @pytest.mark.parametrize("name, low_limits", [("loop_wide", True), ("loop_narrow", False)])
 def test_method_on_loops_of_known_margins(tmp_path, name, low_limits):
-    print(f"{name}: a step through a high-impedance amplifier node, with a ring-like ripple in both runs")
+    print(f"{name}: a pulse through a high-impedance amplifier node, with a ring-like ripple in both runs")
     deck = CASES / f"{name}.sp"
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    step, plain = wave.read_wrdata(tmp_path / "step.dat"), wave.read_wrdata(tmp_path / "plain.dat")
-    time = step["time"]
+    pulse, plain = wave.read_wrdata(tmp_path / "pulse.dat"), wave.read_wrdata(tmp_path / "plain.dat")
+    time = pulse["time"]
     assert numpy.array_equal(time, plain["time"])
-    gain = reg_loop.loop_gain(time, step["i(vshunt)"] - plain["i(vshunt)"], step["i(vinj)"] - plain["i(vinj)"], 16e-9)
+    gain = reg_loop.loop_gain(time, pulse["i(vshunt)"] - plain["i(vshunt)"], pulse["i(vinj)"] - plain["i(vinj)"], 16e-9)
     frequencies = reg_loop.FREQUENCIES
     true = reg_loop.margins(frequencies, case_loop(case_parameters(deck), frequencies))
     direct = reg_loop.margins(frequencies, gain)

@@ -2,7 +2,7 @@
 * The amplifier's output a is a 300 kOhm node with a series RC zero, like the
 * regulator's, and two buffered RC poles stand for its parasitic poles. A 1 GHz
 * current stands for the ring's ripple in both runs.
-.param gma=0.6m ro=300k rz=37k cz=0.25p ca=20f tp1=0.3n tp2=0.2n gsh=1.2m c=75p g=3m step=0
+.param gma=0.6m ro=300k rz=37k cz=0.25p ca=20f tp1=0.3n tp2=0.2n gsh=1.2m c=75p g=3m pulse=0
 
 * vring
 Cv vr 0 {c}
@@ -28,9 +28,9 @@ C2 p2 0 {tp2/1k}
 Vshunt vr sh 0
 Gshunt sh 0 p2 0 {gsh}
 
-* injected step with a 100 ps edge, and its probe
+* injected pulse of 0.5 ns with 100 ps edges, and its probe
 Vinj vr ij 0
-Iinj ij 0 PWL(0 0 16n 0 16.1n {step})
+Iinj ij 0 PWL(0 0 16n 0 16.1n {pulse} 16.6n {pulse} 16.7n 0)
 
 .options method=gear interp
 .tran 5p 40n
@@ -39,9 +39,9 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata plain.dat i(vshunt) i(vinj)
-alterparam step=50u
+alterparam pulse=150u
 reset
 run
-wrdata step.dat i(vshunt) i(vinj)
+wrdata pulse.dat i(vshunt) i(vinj)
 .endc
 .end
