@@ -24,7 +24,7 @@ XRS4 vsense rs4 vss sky130_fd_pr__res_high_po w=0.35 l=4 $ same as XRS1
 XRS5 rs4 rs5 vss sky130_fd_pr__res_high_po w=0.35 l=4 $ same as XRS1
 XRS6 rs5 rs6 vss sky130_fd_pr__res_high_po w=0.35 l=4 $ same as XRS1
 XRS7 rs6 rs7 vss sky130_fd_pr__res_high_po w=0.35 l=4 $ same as XRS1
-XRS8 rs7 vss vss sky130_fd_pr__res_high_po w=0.35 l=4 $ same as XRS1; 9 kOhm at vsense keeps its pole above 300 MHz
+XRS8 rs7 vss vss sky130_fd_pr__res_high_po w=0.35 l=4 $ same as XRS1; 9 kOhm at vsense puts its pole near 300 MHz
 
 * bias
 XRB vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=97 $ about 9 uA into the diode
@@ -37,13 +37,13 @@ XMBN nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd
 * every corner. XMRF only pulls the gate up. When ngate steps at enable,
 * XMRB sees the replica's drain fall and XMRK pulls the gate down until the drain
 * recovers, and the bleed then turns the boost off within a nanosecond.
-XMRP d ngate vss vss sky130_fd_pr__nfet_01v8 w=46.8 l=1.75 nf=3 ad=9.05 as=9.05 pd=102.6 ps=102.6 $ a third of XMND, 0.53 ns of start-up on ngate
-XMRD d g vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=3 ad=11.6 as=11.6 pd=131.2 ps=131.2 $ feed over replica 36 by width, 5 to 10 % above the ring's need at ff
+XMRP d ngate vss vss sky130_fd_pr__nfet_01v8 w=46.8 l=1.75 nf=3 ad=9.05 as=9.05 pd=102.6 ps=102.6 $ a third of XMND, 82 um2 of gate on ngate
+XMRD d g vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=3 ad=11.6 as=11.6 pd=131.2 ps=131.2 $ feed over replica 36 by width, so the shunt keeps 0.15 to 0.28 mA at ff and vctrl 0.9 V
 XMRF vdd d g vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ its VGS sets the replica's VSD
 XMRS g nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a fraction of a microampere, only holds the follower on
 XMRB k d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while the replica's drain sits within |VTP| of vdd
 XMRN k k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost diode
-XMRK g k vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the diode, moves 5 pF of feed gate by 0.2 V in about 1 ns
+XMRK g k vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the diode, pulls the 5 pF of feed gate down by 0.1 V within a nanosecond at enable
 XMRKB k nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bleed of one bias unit
 XMF1 vring g vdd vdd sky130_fd_pr__pfet_01v8 w=540 l=0.25 nf=30 ad=78.3 as=78.3 pd=1090 ps=1090 $ with XMF2 to XMF4 W/L 8640: 0.18 V of VSD against 0.15 V of VDSAT at 5.5 mA (ss_cold, vctrl 1.3 V), 7 %/100mV of output conductance at 3 mA
 XMF2 vring g vdd vdd sky130_fd_pr__pfet_01v8 w=540 l=0.25 nf=30 ad=78.3 as=78.3 pd=1090 ps=1090 $ same as XMF1
@@ -56,7 +56,7 @@ XMF4 vring g vdd vdd sky130_fd_pr__pfet_01v8 w=540 l=0.25 nf=30 ad=78.3 as=78.3 
 * the keeper's share alone falls short of the ring's standby draw at ss_hot.
 XMXE d en fs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable switch
 XMXS fs nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter unit, about 0.09 mA of feed for the converter's static draw
-XMXK d nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three quarters of a unit, about 0.25 mA of standing shunt current, 0.13 mA left at ff_hot and vctrl 0.5 V
+XMXK d nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three quarters of a unit, about 0.24 mA of standing shunt current, 0.09 mA left at ff_hot and vctrl 0.5 V
 
 * error amplifier
 XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.28 as=9.28 pd=130.3 ps=130.3 $ eight units, 70 uA; wide for 0.2 V of VDS at ss_cold
@@ -69,11 +69,11 @@ XMLB aout amid vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=1 ad=9.28 as=9.28 p
 * The zero sits at about 0.4 of the crossover at tt and vctrl 0.9 V. A lower
 * zero slows vring's settling after enable, a higher one costs phase at vctrl
 * 0.5 V, where the shunt's current and the crossover are lowest.
-XRZ aout cz vss sky130_fd_pr__res_high_po w=0.35 l=24 $ about 30 kOhm, 11 times the pair's gm into the shunt's gate
+XRZ aout cz vss sky130_fd_pr__res_high_po w=0.35 l=24 $ about 30 kOhm, a gain of 17 to 22 from the pair's inputs to the shunt's gate above the zero
 XCZ vss cz vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.33 pF, zero near 16 MHz
 
 * shunt
-XMSH vring aout shs vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=41.16 ps=41.16 $ weak inversion up to about 0.5 mA, so its gate moves little between standby and the trim
+XMSH vring aout shs vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=41.16 ps=41.16 $ wide, so its gate moves little between standby and the trim
 XRSH shs vss vss sky130_fd_pr__res_high_po w=5.73 l=2 $ about 190 Ohm, 2.6 mS of shunt gm at 0.67 mA where the bare device has 6 mS, so the crossover stays put at high vctrl
 
 * decoupling
