@@ -3,20 +3,25 @@
 import math
 import re
 
+import numpy
+
 from . import spice, trim
 
 OFFSET_HZ = 1e6
 STEP_V = 0.025
+RAIL = "v(xdut.vring)"
 
-# The ring is replaced by its loads, each drain held at the ring's mid level, and
-# Hsense turns the loads' total current into a voltage (1 V per A) for .noise.
-# KLU breaks .noise, so the deck asks for the sparse solver.
+# The ring is replaced by its loads on a quiet rail at the running vring, each
+# drain held at the ring's mid level, and Hsense turns the loads' total current
+# into a voltage (1 V per A) for .noise. KLU breaks .noise, so the deck asks for
+# the sparse solver.
 CIRCUIT = """
 Vsupply vdd 0 {vdd}
+Vrail vring 0 {rail:.6f}
 Vground vss 0 0
 Vcontrol vctrl 0 DC {vctrl:.6f} AC 1
 Venable en 0 {vdd}
-Xbias vdd vss en vctrl vbp vtoi
+Xbias vdd vring vss en vctrl vbp ngate vtoi
 {loads}
 Vmiddle middle 0 {middle:.6f}
 Hsense sense 0 Vmiddle 1
@@ -40,7 +45,7 @@ def subcircuit(netlist, name):
 
 
 def load_lines(netlist):
-    """The ring's load devices, copied from the delay cell with their drains on middle, one per load."""
+    """The ring's load devices, copied from the delay cell with their drains on middle and sources on vring, one per load."""
     loads = [words for words in subcircuit(netlist, "delay_cell") if words[0].lower() in ("xmpp", "xmpn")]
     stages = [words for words in subcircuit(netlist, "vco_ring") if words[-1].lower() == "delay_cell"]
     if len(loads) != 2 or not stages:
@@ -48,7 +53,7 @@ def load_lines(netlist):
     lines = []
     for stage in range(len(stages)):
         for words in loads:
-            lines.append(" ".join([f"Xload{len(lines) + 1}", "middle", "vbp", "vdd", "vdd", *words[5:]]))
+            lines.append(" ".join([f"Xload{len(lines) + 1}", "middle", "vbp", "vring", "vring", *words[5:]]))
     return lines
 
 
@@ -94,18 +99,20 @@ def phase_noise_dbc(gain_hz_per_v, vctrl_noise, offset=OFFSET_HZ):
 
 
 def trim_and_gain(vdd):
-    """The vctrl of 1.0 GHz with the waveforms of its run, and the gain there in Hz/V."""
+    """The vctrl of 1.0 GHz with the waveforms of its run, the gain there in Hz/V, and the mean vring of the gain runs."""
     vctrl, _, waves = trim.search(vdd)
-    points = []
+    saved = trim.vectors() + [RAIL]
+    points, rails = [], []
     for sign, label in ((-1, "low"), (1, "high")):
-        run = trim.run(f"gain_{label}", vctrl + sign * STEP_V, vdd)
+        run = spice.simulate(f"gain_{label}", trim.circuit(vctrl + sign * STEP_V, vdd, trim.STOP, saved), saved)
         points.append(trim.ring_frequency(run))
-        print(f"vctrl {vctrl + sign * STEP_V:.4f} V gives {points[-1] / 1e9:.4f} GHz", flush=True)
-    return vctrl, waves, gain(*points)
+        rails.append(float(numpy.mean(run[RAIL][run["time"] >= trim.SETTLE])))
+        print(f"vctrl {vctrl + sign * STEP_V:.4f} V gives {points[-1] / 1e9:.4f} GHz, vring {rails[-1]:.4f} V", flush=True)
+    return vctrl, waves, gain(*points), sum(rails) / len(rails)
 
 
-def bias_part(vdd, vctrl, waves, slope):
-    """Run .noise of vtoi into the ring loads, print its figures, and return L(1 MHz) in dBc/Hz."""
+def bias_part(vdd, vctrl, waves, slope, rail):
+    """Run .noise of vtoi into the ring loads on a rail at rail, print its figures, and return L(1 MHz) in dBc/Hz."""
     late = waves["time"] >= trim.SETTLE
     ring = waves["v(xdut.ringp)"][late]
     middle = float((ring.max() + ring.min()) / 2)
@@ -114,7 +121,7 @@ def bias_part(vdd, vctrl, waves, slope):
     netlist = spice.cells(blocks=True)
     if spice.extracted(spice.cells()):
         print("the noise run takes vtoi and the loads from the schematic, because the drawn core is extracted flat")
-    body = CIRCUIT.format(vdd=f"{vdd:.4f}", vctrl=vctrl, middle=middle, loads="\n".join(load_lines(netlist)))
+    body = CIRCUIT.format(vdd=f"{vdd:.4f}", rail=rail, vctrl=vctrl, middle=middle, loads="\n".join(load_lines(netlist)))
     values = printed(spice.run_control("noise", body, CONTROL, blocks=True))
     for name in ("i(vmiddle)", "onoise_spectrum", "inoise_spectrum"):
         if name not in values:

@@ -19,6 +19,7 @@ RING_PAIRS = (("xring_ring1p", "xring_ring1n"), ("xring_ring2p", "xring_ring2n")
 # because the open cell would run to a rail. Hsensep and Hsensen turn the difference
 # of the holding currents into a voltage (1 V per A) for .noise, and the AC drive of
 # opposite sign on the two outputs gives the differential node capacitance.
+# The deck's vdd is the ring's rail, at the mean vring of the running macro.
 # Note that at this bias the input and cross pairs are nearly off. In the ring the
 # inputs have switched a stage delay before the outputs cross, and the input device
 # that is on adds noise that this deck does not see.
@@ -191,10 +192,10 @@ def main():
     print(f"phase noise at {corner['name']}", flush=True)
 
     # trim, measure the gain and the bias chain's part
-    vctrl, waves, slope = bias_noise.trim_and_gain(vdd)
+    vctrl, waves, slope, rail = bias_noise.trim_and_gain(vdd)
     frequency = trim.ring_frequency(waves)
     print(f"trim_vctrl_v = {vctrl:.4f}")
-    bias = bias_noise.bias_part(vdd, vctrl, waves, slope)
+    bias = bias_noise.bias_part(vdd, vctrl, waves, slope, rail)
     print("estimate of the bias chain's part: .noise of vtoi into the ring loads, through the measured gain")
     print(f"bias_pn_dbc = {bias:.2f}")
 
@@ -207,11 +208,11 @@ def main():
     edges = ring_edges(waves)
     netlist = spice.cells(blocks=True)
     count = stages(netlist)
-    print(f"the cell is the schematic delay_cell at vbp {edges['vbp']:.4f} V, inputs and held outputs at {edges['level']:.4f} V, "
+    print(f"the cell is the schematic delay_cell on a {rail:.4f} V rail at vbp {edges['vbp']:.4f} V, inputs and held outputs at {edges['level']:.4f} V, "
           f"loaded by a delay_cell, the converter's inputs, {ground:.2f} fF to ground and {pair:.2f} fF across its outputs", flush=True)
 
     # run .noise of the cell
-    body = CIRCUIT.format(vdd=vdd, vbp=edges["vbp"], level=edges["level"], inputs="\n".join(input_lines(netlist)),
+    body = CIRCUIT.format(vdd=rail, vbp=edges["vbp"], level=edges["level"], inputs="\n".join(input_lines(netlist)),
                           pair=pair, ground=ground)
     spectrum_file = Path(spice.setting("DIR")) / SPECTRUM
     spectrum_file.unlink(missing_ok=True)

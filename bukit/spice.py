@@ -80,8 +80,8 @@ def extracted(text):
 def core_devices(text):
     """Probe names of the core's devices by role, from a schematic or an extracted netlist.
 
-    The roles are the ring loads, the degenerated NMOS, the NMOS mirror and the
-    load on stage one's outp, with the name of that node. An extracted netlist
+    The roles are the ring loads on vring, the degenerated NMOS, the NMOS mirror
+    and the load on stage one's outp, with the name of that node. An extracted netlist
     numbers every finger as its own device, so the roles are found by what the
     device connects to, and a finger's drain and source can come either way.
     """
@@ -101,13 +101,13 @@ def core_devices(text):
         name, drain, gate, source, _, model = words[:6]
         probe = f"@m.xdut.xcore.{name.lower()}.m{model.lower()}"
         ends = {drain, source}
-        if model.endswith("pfet_01v8") and gate == "vbp" and "vdd" in ends and not ends & {"vbp"} and len(ends) == 2:
+        if model.endswith("pfet_01v8") and gate == "vbp" and "vring" in ends and not ends & {"vbp"} and len(ends) == 2:
             roles["loads"].append(probe)
             if "xring_ring1p" in ends:
                 roles["load_ring1p"].append(probe)
         elif model.endswith("nfet_01v8") and gate == "vctrl":
             roles["converter"].append(probe)
-        elif model.endswith("nfet_01v8") and gate == "xbias_ngate" and "vbp" in ends:
+        elif model.endswith("nfet_01v8") and gate == "ngate" and "vbp" in ends:
             roles["mirror"].append(probe)
     for role, probes in roles.items():
         if not probes:

@@ -241,6 +241,11 @@ BUS_WIDTH = 0.32
 OUTPUT_TAP = 1.0
 P_RING_Y = (6.28, 15.51)
 P_BOTTOM, P_WIDTH = 7.4, 7.0
+LOAD_LENGTH = 0.28
+# The loads' outp drains and the nmos row's outn drains run on met1 through the
+# same height between the buses, so the rows are set 1.44 um apart, where no
+# two of them come closer than 0.4 um.
+LOAD_X, N_X = 0.96, 2.4
 
 
 def load_row(cell):
@@ -254,7 +259,7 @@ def load_row(cell):
     for drain in ["outp", "outn", "outn", "outp", "outp", "outn", "outn", "outp"]:
         sequence += ["vdd", ("vbp", -1), drain, ("vbp", -1)]
     sequence += ["vdd", ("vdd", 1), "vdd"]
-    return Row(cell, "p", 0.94, P_BOTTOM + P_WIDTH, 0.35, [(P_WIDTH, sequence)],
+    return Row(cell, "p", LOAD_X, P_BOTTOM + P_WIDTH, LOAD_LENGTH, [(P_WIDTH, sequence)],
                bare=["vdd"], ends={"outp": "bottom", "outn": "bottom"})
 
 
@@ -263,8 +268,6 @@ def nmos_row(cell):
 
     The cross pair and the reset pair break the diffusion at their drains,
     because their single fingers can only be mirrored about a source.
-    The row sits 0.1 um left of centre so that its outn drains pass the
-    pmos outp drains with room between the two output buses.
     """
     inp, inn = ("inp", 1), ("inn", 2)
     islands = [
@@ -277,7 +280,7 @@ def nmos_row(cell):
         (1.0, ["vss", ("rst", -1), "outp"]),
         (1.0, ["outn", ("vss", -1), "vss", ("vss", -1), "vss"]),
     ]
-    return Row(cell, "n", 1.93, N_TOP, 0.15, islands, ends={"outp": "top", "outn": "top"})
+    return Row(cell, "n", N_X, N_TOP, 0.15, islands, ends={"outp": "top", "outn": "top"})
 
 
 def strip_to(cell, row, net, y, vias=None):
@@ -349,7 +352,10 @@ def delay_cell(layout):
         y = nmos.gate_line(net, level, extra=[x], span=(min(cross), max(cross)))
         via(cell, x, y, "li", "m1")
         wire(cell, "m1", x, y, x, BUS[net], 0.26)
-        if all(abs(x - other) > 0.4 for other in vias[net]):
+        near = [other for other in vias[net] if abs(x - other) <= 0.4]
+        if near:
+            wire(cell, "m1", x, BUS[net], near[0], BUS[net], 0.32)
+        else:
             via(cell, x, BUS[net], "m1", "m2")
 
     # bring the reset gate out on met2
@@ -510,10 +516,9 @@ VTOI = {
     "XMD": (280, 1, 14), "XMS": (40, 0.15, 2),
     "XMPD": (364, 0.15, 28), "XMPM": (364, 0.15, 28),
     "XMPDC": (504, 0.25, 36), "XMPC": (504, 0.25, 36),
-    "XMBC": (10, 0.35, 2), "XMBS": (4.2, 4, 1),
+    "XMBC": (5, 0.35, 2), "XMBS": (2.1, 4, 1),
     "XMND": (140, 1.75, 8), "XMNM": (140, 1.75, 8),
-    "XMPB": (28, 0.35, 4), "XMK": (0.42, 4, 1),
-    "XMCM": (44, 2.8, 8),
+    "XMPB": (28, LOAD_LENGTH, 4), "XMK": (0.42, 4, 1),
 }
 RESET_DRIVER = {"XMRP": (1, 0.15, 1), "XMRN": (0.5, 0.15, 1)}
 
@@ -532,14 +537,13 @@ P_TRACKS = [6.5, 7.0, 7.5, 8.0, 8.5]
 VBP_Y = 6.0
 RESET_Y = -1.0
 ROW_GAP = 1.2
+# n-well to n-well of another net (1.27 um), and each well 0.18 um past its tap
+WELL_GAP = 1.27 + 2 * NWELL + 0.03
 FIRST_X = 1.6
 TRACK_WIDTH = 0.26
 
 # stage one's reset is driven by this net of the reset driver
 STAGE_ONE_RESET = "enb"
-
-# the supply compensation gate sits on this side of the pmos mirror
-COMPENSATED = "pmirror"
 
 
 def finger(name, table=VTOI):
@@ -551,7 +555,7 @@ def finger(name, table=VTOI):
 # ring's. The pmos rows and their well grow upwards and the nmos rows downwards,
 # which leaves every track and the vbp feed where the ring expects them.
 PMOS = ("XMEP", "XMBC", "XMPDC", "XMPC", "XMPD", "XMPM", "XMPB")
-NMOS = ("XMEN", "XMK", "XMBS", "XMS", "XMD", "XMND", "XMNM", "XMCM")
+NMOS = ("XMEN", "XMK", "XMBS", "XMS", "XMD", "XMND", "XMNM")
 
 
 def vtoi_top():
@@ -732,10 +736,7 @@ def draw_vtoi(layout):
         sequence += ["vss", ("ngate", 1), drain, ("ngate", 1)]
     sequence += ["vss", ("vss", -1), "vss"]
     mirror_n = Row(cell, "n", md.right + ROW_GAP, N_ROW_TOP, length, [(w, sequence)])
-    w, length, nf = finger("XMCM")
-    sequence = ["vss"] + [(COMPENSATED, 1), "vss"] * nf
-    compensation = Row(cell, "n", mirror_n.right + 2 * ROW_GAP, N_ROW_TOP, length, [(w, sequence)])
-    width = compensation.right + 2 * ROW_GAP + RING_X[0] + TAP
+    width = mirror_n.right + 2 * ROW_GAP + RING_X[0] + TAP
 
     # pmos row, left to right, the vbp diode at the far right
     top = vtoi_top()
@@ -743,7 +744,11 @@ def draw_vtoi(layout):
     x = FIRST_X
     w, length, _ = finger("XMEP")
     mep = Row(cell, "p", x, p_row_top, length, [(w, ["vdd", ("en", -1), "enb"])], bare=["vdd"])
-    x = mep.right + ROW_GAP
+
+    # the rest of the pmos row sits in the vring well, the kit's well spacing apart
+    vdd_right = mep.right + FIRST_X - RING_X[0]
+    vring_left = vdd_right + WELL_GAP
+    x = vring_left + FIRST_X - RING_X[0]
     w, length, nf = finger("XMBC")
     sequence = ["vdd"] + [("vcas", -1), "vcas", ("vcas", -1), "vdd"] * (nf // 2)
     mbc = Row(cell, "p", x, p_row_top, length, [(w, sequence)], bare=["vdd"])
@@ -778,8 +783,9 @@ def draw_vtoi(layout):
 
     # taps and rails
     vss_y = tap_ring(cell, "p", RING_X[0], vss_low, width - RING_X[0], N_RING_Y[1], "bottom")
-    vdd_y = tap_ring(cell, "n", RING_X[0], P_RING_Y[0], width - RING_X[0], top, "top")
-    for row in (men, mk, mbs, ms, md, mirror_n, compensation):
+    vdd_y = tap_ring(cell, "n", RING_X[0], P_RING_Y[0], vdd_right, top, "top")
+    vring_y = tap_ring(cell, "n", vring_left, P_RING_Y[0], width - RING_X[0], top, "top")
+    for row in (men, mk, mbs, ms, md, mirror_n):
         nmos_sources(cell, row, vss_y)
     for row in (mep, mbc, cascode, mirror_p, diode):
         pmos_sources(cell, row, top)
@@ -800,7 +806,7 @@ def draw_vtoi(layout):
     to_track(cell, tracks, mk, "pgate", t_pgate)
     to_track(cell, tracks, ms, "rbottom", t_enb, [ends[1][0]])
 
-    # cascode bias, the vdd gate up to the rail on met3
+    # cascode bias, the vring gate up to the rail on met3
     vcas_x = to_track(cell, tracks, mbs, "vcas", t_vcas)[0]
     via(cell, vcas_x, t_vcas, "m2", "m3")
     risers.run("vcas", vcas_x, t_vcas, p_vcas)
@@ -808,8 +814,8 @@ def draw_vtoi(layout):
     tie_x = mbs.left - 0.5
     tie_y = mbs.gate_line("vdd", 1, extra=[tie_x])
     via(cell, tie_x, tie_y, "li", "m3")
-    risers.run("vdd", tie_x, tie_y, vdd_y)
-    via(cell, tie_x, vdd_y, "m1", "m3")
+    risers.run("vring", tie_x, tie_y, vring_y)
+    via(cell, tie_x, vring_y, "m1", "m3")
     gate_down(cell, mbc, "vcas", -1, mbc.left - 0.5, p_vcas)
     to_track(cell, tracks, mbc, "vcas", p_vcas, [mbc.left - 0.5, vcas_x, cascode.left - 0.5])
     gate_down(cell, cascode, "vcas", -1, cascode.left - 0.5, p_vcas)
@@ -847,18 +853,8 @@ def draw_vtoi(layout):
     risers.run("ngate", ngate_x, t_enb, p_ngate)
     via(cell, ngate_x, p_ngate, "m2", "m3")
 
-    # compensation gate, up to its side of the pmos mirror
-    compensated_x = compensation.left - 0.6
-    gate_down(cell, compensation, COMPENSATED, 1, compensated_x, t_vcas)
-    tracks.run(COMPENSATED, t_vcas, [compensated_x])
-    via(cell, compensated_x, t_vcas, "m2", "m3")
-    compensated_track = P_TRACKS[["pdiode", "pmirror"].index(COMPENSATED)]
-    risers.run(COMPENSATED, compensated_x, t_vcas, compensated_track)
-    via(cell, compensated_x, compensated_track, "m2", "m3")
-    tracks.run(COMPENSATED, compensated_track, [compensated_x] + [x for x, _, _ in mirror_p.strips(COMPENSATED)])
-
     # vbp: mirror output and diode onto one met2 line out of the right edge
-    vbp_x = compensation.right + 0.6
+    vbp_x = mirror_n.right + 0.6
     to_track(cell, tracks, mirror_n, "vbp", t_en, [vbp_x])
     via(cell, vbp_x, t_en, "m2", "m3")
     risers.run("vbp", vbp_x, t_en, VBP_Y)
@@ -876,7 +872,8 @@ def draw_vtoi(layout):
     box(cell, "boundary", 0, vss_low - NWELL, width, top + NWELL)
     cell.width = width
     cell.ports = {"en": (en_x, t_en), "vctrl": (vctrl_x, vctrl_y), "vbp": (width, VBP_Y),
-                  "vss": vss_y, "vdd": vdd_y, "bottom": vss_low, "top": top}
+                  "ngate": (ngate_x, (t_enb + p_ngate) / 2), "vss": vss_y, "vdd": vdd_y, "vring": vring_y,
+                  "bottom": vss_low, "top": top}
     return cell
 
 
@@ -942,13 +939,20 @@ def draw_core(layout, ring, stage, edge, vtoi):
     via(cell, feed_x, vbp_y, "m1", "m2")
     wire(cell, "m1", feed_x, vbp_y, ring_x + edge.width + 0.3, vbp_y, 0.29)
 
+    # ngate on a met3 pad over its riser in the vtoi
+    x, y = vtoi.ports["ngate"]
+    box(cell, "m3", vtoi_x + x - 0.15, y - 0.4, vtoi_x + x + 0.15, y + 0.4)
+
     # ports
     right = ring_x + ring_width
-    label(cell, "m1", right - 5, stage.ports["vdd"], "vdd")
-    label(cell, "m1", right - 5, stage.ports["vss"], "vss")
+    label(cell, "m1", driver_width / 2, vdd_y, "vdd")
+    label(cell, "m1", ring_x - RING_X[0] - TAP / 2, (P_RING_Y[1] - TAP + top) / 2, "vring")
+    label(cell, "m1", driver_width / 2, vss_y, "vss")
     label(cell, "m2", en_x, track, "en")
     x, y = vtoi.ports["vctrl"]
     label(cell, "m2", vtoi_x + x, y, "vctrl")
+    x, y = vtoi.ports["ngate"]
+    label(cell, "m3", vtoi_x + x, y, "ngate")
     for port in ("outp", "outn"):
         x, y = stage.ports[port]
         label(cell, "m2", ring_x + edge.width + 2 * CELL_WIDTH + x + 0.5, y, port)

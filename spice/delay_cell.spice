@@ -11,8 +11,8 @@
 .subckt delay_cell vdd vss vbp rst inp inn outp outn
 
 * current-source loads
-XMPP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 0.35 um cuts the load term from 2.1 to 1.3 %/100 mV and keeps f(1.3 V) at 1.45 GHz at ss_cold
-XMPN outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ same as XMPP
+XMPP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.28 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 0.35 um cuts the load term from 2.1 to 1.3 %/100 mV and keeps f(1.3 V) at 1.45 GHz at ss_cold
+XMPN outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.28 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ same as XMPP
 
 * input pair
 * Four 3 um fingers make the pair common-centroid (ABBA). Every source and

@@ -8,8 +8,8 @@ from bukit import bias_noise
 
 NETLIST = """
 .subckt delay_cell vdd vss vbp rst inp inn outp outn
-XMPP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.35 nf=8
-XMPN outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.35 nf=8
+XMPP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.25 nf=8
+XMPN outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.25 nf=8
 XMIP outn inp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4
 .ends delay_cell
 .subckt vco_ring vdd vss vbp enb outp outn
@@ -17,7 +17,7 @@ Xstage1 vdd vss vbp enb outn outp ring1p ring1n delay_cell
 Xstage2 vdd vss vbp vss ring1p ring1n ring2p ring2n delay_cell
 Xstage3 vdd vss vbp vss ring2p ring2n outp outn delay_cell
 .ends vco_ring
-.subckt vtoi vdd vss en vctrl vbp
+.subckt vtoi vdd vring vss en vctrl vbp ngate
 XMD pgate vctrl source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16
 XR1 source rbottom vss sky130_fd_pr__res_high_po w=1.41 l=2
 .ends vtoi
@@ -78,8 +78,9 @@ def test_six_loads_from_three_stages():
     lines = bias_noise.load_lines(NETLIST)
     print("\n".join(lines))
     assert len(lines) == 6
-    assert all(line.split()[1:5] == ["middle", "vbp", "vdd", "vdd"] for line in lines)
-    assert all("w=56" in line and "l=0.35" in line for line in lines)
+    print("every load sits on the rail vring, not on vdd")
+    assert all(line.split()[1:5] == ["middle", "vbp", "vring", "vring"] for line in lines)
+    assert all("w=56" in line and "l=0.25" in line for line in lines)
 
 
 def test_netlist_without_the_cell_fails():
