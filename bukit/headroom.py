@@ -8,7 +8,7 @@ import numpy
 
 from . import spice, wave
 
-# The crude regulator takes about 20 ns to settle vring, so the margins are read
+# vring can take up to 20 ns to settle after enable, so the margins are read
 # over the last 10 ns of a 30 ns run.
 SETTLE = 20e-9
 STOP = 30e-9

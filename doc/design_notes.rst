@@ -1034,3 +1034,225 @@ Planted fault
 
 CPU time of the supply-noise benches
    The first clean-clone CI run with the ripple and step benches, the supply_compensation fault and the compensated core (commit 206cb62) took 186.7 CPU minutes of user time, over the ceiling of about 180. Its trim searches made 130 runs of 20 ns, 32.0 CPU minutes of analysis time, because every search started from vctrl 0.9 V, which the noise-sized chain puts at 0.64 to 1.04 GHz, and took two or three runs. Each search now starts from a fixed guess for its corner, between the trimmed vctrl at the corner's own supply and at 1.8 V in that run, and steps with the measured gain of 2.0 GHz/V. In the CI run of f94a252 most searches ended after one run, the trims made 66 runs (13.7 CPU minutes), and the whole run took 166.1 CPU minutes and 31.9 minutes on 8 cores. The figures of the two runs differ only through the slightly different trimmed vctrl. At ff_hot, for example, supply_step read 3.96 and 4.05 % and ripple_130mhz 4.00 and 4.03 ps, each just under its limit in the first run and just over it in the second.
+
+Core on vring
+-------------
+
+The core now runs from the regulated rail vring, except for its enable logic. vtoi (the degenerated NMOS, the cascoded PMOS mirror, the cascode bias, the NMOS mirror and the vbp diode) and the three delay cells with their dummy converter inputs sit on vring and in one n-well. The reset driver and vtoi's enable inverter stay on vdd, because en is a vdd signal, and sit in a second n-well 1.3 um away. The core's ports are vdd, vring, vss, en, vctrl, ngate, outp and outn. ngate is the NMOS mirror's gate, which the regulator's feed replica copies.
+
+Unless a run is named otherwise, the figures below come from ``signoff sim signoff/bukit_clock.toml BENCH --corner C --samples 0`` on a scratch copy of the working tree in which ring_reg is an ideal rail at 8/9 of vdd behind 0.5 ohm and 66 pF. That copy is outside the project and is never committed. It separates the core's sizing from the regulator, whose first cut cannot yet carry the core (see "Open items" below). "Schematic" and "extracted" name the view of the core.
+
+Headroom stack with vring
+   The headroom bench runs the macro at vctrl 1.3 V for 30 ns and reads each margin as the mean of VDS - VDSAT over the last 10 ns, and the load's margin at the mid-swing crossings of stage one's outp under the momentary vring. The bench also prints the margins at the DC point. They are not the running state (design review, C4): on the extracted core with the first-cut regulator at ss_cold, the DC point gave -75.2 mV for the degenerated NMOS and -33.3 mV for the NMOS mirror, against -16.7 and +7.1 mV while the ring ran, because vring and the ring's current sit elsewhere at DC. The rows therefore use the running figures for every margin.
+
+   .. list-table:: Headroom at ss_cold, 1.7 V, vctrl 1.3 V, running ring (mV above VDSAT)
+      :header-rows: 1
+
+      * - Sizing and rail
+        - vring (V)
+        - Feed leg
+        - NMOS mirror
+        - Load at mid-swing
+        - Degenerated NMOS
+      * - 792017f, loads and vbp diode at 0.35 um, first-cut regulator, schematic
+        - 1.566
+        - -66.7
+        - -4.3
+        - 419.8
+        - 174.5
+      * - loads and diode at 0.25 um, vtoi's PMOS mirror on vdd, first-cut regulator, schematic
+        - 1.555
+        - -56.8
+        - 70.5
+        - 445.1
+        - 174.5
+      * - 0.25 um, all of vtoi on vring, ideal rail, schematic
+        - 1.508
+        - (ideal)
+        - 35.2
+        - 431.3
+        - -17.4
+      * - 0.30 um, all of vtoi on vring, ideal rail, schematic
+        - 1.508
+        - (ideal)
+        - -12.8
+        - 414.7
+        - -17.4
+      * - 0.28 um, cascode bias 1.26/4 and 10/0.35, ideal rail, schematic
+        - 1.508
+        - (ideal)
+        - 8.2
+        - 418.2
+        - -32.4
+      * - 0.28 um, cascode bias 2.1/4 and 5/0.35 (this design), ideal rail, extracted
+        - 1.508
+        - (ideal)
+        - 0.0
+        - 417.6
+        - -19.0
+      * - this design, first-cut regulator, extracted
+        - 1.503
+        - -11.4
+        - 7.1
+        - 414.4
+        - -16.7
+
+   The plan's stack predicted the mirror about 80 mV into triode on vring with 0.35 um loads. The running figure was -4.3 mV, because the first-cut regulator held vring 55 mV above its 8/9 of vdd. The shorter loads and vbp diode lower the loads' VSG at ss_cold from 1.393 V (0.35 um, 792017f) to 1.325 V (0.28 um), which brings the mirror to about 0 mV on a correct rail. The degenerated NMOS loses its margin when vtoi moves onto vring, as the plan gave (about -15 mV), because its margin is vring - VSG(XMPD) - vctrl + VT. Both stretch rows stay missed at ss_cold and vctrl 1.3 V only, and f_high keeps its margin there.
+
+Length of the loads and the vbp diode
+   The loads and the vbp diode were shortened at the same width (56 and 28 um). The table gives the pushing row (steepest 50 mV step, %/100 mV) and f_high, each a single run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Loads and diode
+        - Rail, view
+        - pushing tt, ss_cold, ss_hot, ff_cold, ff_hot
+        - f_high at ss_cold (GHz)
+      * - 0.35 um (792017f)
+        - first-cut regulator, schematic
+        - 1.10, -, -, 1.84, -
+        - 1.534
+      * - 0.25 um, PMOS mirror on vdd
+        - first-cut regulator, schematic
+        - -, -, 0.60, 1.62, -
+        - 1.663
+      * - 0.25 um, vtoi on vring
+        - ideal, schematic
+        - -, -, 0.21, 1.57, -
+        - -
+      * - 0.25 um, input pair 10 um
+        - ideal, schematic
+        - -, -, -, 1.50, -
+        - -
+      * - 0.25 um, input pair 14 um
+        - ideal, schematic
+        - -, -, -, 1.72, -
+        - -
+      * - 0.25 um, cross pair 8 um
+        - ideal, schematic
+        - -, -, -, 1.50, -
+        - -
+      * - 0.25 um, cross pair 4 um
+        - ideal, schematic
+        - -, -, -, 1.69, -
+        - -
+      * - 0.30 um
+        - ideal, schematic
+        - 0.47, 0.72, 0.25, 0.95, 0.63
+        - 1.537
+      * - 0.28 um
+        - ideal, schematic
+        - -, -, -, 1.02, -
+        - -
+      * - 0.28 um, cascode bias 1.26/4
+        - ideal, schematic
+        - 0.38, 0.61, 0.64, 0.96, 0.62
+        - 1.575
+      * - 0.28 um, cascode bias 2.1/4 (this design)
+        - ideal, extracted
+        - -, -, 0.69, 0.63, -
+        - 1.327
+
+   At 0.25 um the pushing row misses at ff_cold on a correct rail, and neither the input pair nor the cross pair closes it. The split at ff_cold (``pushing_terms``, ideal rail, schematic) shows why: the bias current rises 1.80 %/100 mV with the rail, and the ring at fixed VSG adds +0.09 (load +2.61, swing -5.60, drive +3.09), against 1.17 and -1.08 (load +1.76) at ss_hot. The load term at ff grows quickly below 0.28 um. 0.28 um was kept as the shortest length that meets the row with about 0.5 %/100 mV to spare at every corner. With the rail following vdd at 8/9, the frequency depends on vring alone, so the pushing row scales with the regulator's DC tracking. A regulator that tracks 0.6 to 0.7 V/V, as the first cut does, changes these figures.
+
+   On this design (extracted trim, ideal rail, ``pushing_terms``) the terms are, in %/100 mV of vdd, as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Macro near 1.8 V
+        - Bias current
+        - Ring at fixed VSG
+        - Load, swing, drive
+        - Rail tracking (V/V)
+      * - ff_cold
+        - +0.56
+        - +1.85
+        - -0.84
+        - +1.71, -5.69, +3.15
+        - 0.888
+      * - ss_hot
+        - -0.67
+        - +1.29
+        - -1.57
+        - +1.50, -5.88, +2.81
+        - 0.888
+
+   A DC sweep of vtoi alone on the rail at ff_cold (0.25 um) splits the bias current's rise: 0.22 %/100 mV in the degenerated NMOS, 0.63 in the PMOS mirror and 0.95 in the NMOS mirror. The PMOS mirror's share comes through its cascodes, whose drains sit on pgate (following the rail) and on ngate (fixed). The NMOS mirror's drain is vbp, which follows the rail. Neither has room for a cascode at ss_cold.
+
+vtoi on vring
+   With vtoi's PMOS mirror on vdd and only the vbp diode on vring (the starting split), an AC run of vtoi into the six loads, their drains held at mid-swing and vring held, gave these changes of the loads' current with vdd alone at ff_cold, 0.25 um, first-cut regulator's rail (``pushing_terms``). The clk error is the estimate (dI/I) / (2 pi fm) per 10 mV, with the frequency following the current.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ripple on vdd
+        - Loads' current (%/100 mV)
+        - clk error per 10 mV (ps)
+      * - DC (1 kHz)
+        - 1.02
+        -
+      * - 10.7 MHz
+        - 1.68
+        - 25.0
+      * - 37.3 MHz
+        - 4.67
+        - 19.9
+      * - 131.9 MHz
+        - 12.86
+        - 15.5
+
+   These alone exceed the ripple rows (6, 4 and 4 ps), and no regulator behind vtoi removes them. The capacitances of pgate, vcas and the cascodes' drain junctions to the vdd well carry the ripple into the mirror. vtoi therefore moved onto vring as a whole, apart from its enable inverter. The same run with vtoi on vring (ideal rail, 0.25 um) gives 0.004 %/100 mV at DC and 0.06, 0.02 and 0.02 ps at the three tones at ff_cold, and 0.09 %/100 mV and 1.30, 0.36 and 0.08 ps at ss_hot, where the enable switch XMS, whose gate follows vdd through en, leaves a small term. vring now also supplies vtoi's two branches and the cascode bias, about twice the vtoi current plus 30 uA more than the starting split.
+
+Cascode bias
+   XMBS ran at about 120 uA only so that XMCM's charge settled within 10 ns of enable, and XMCM is gone. The cascode bias now sits on vring with XMBS's gate on vring. A slower vcas settles after the cascodes' sources move at enable, and the frequency drifts until it has. The table gives the ring frequency over windows after enable at ss_hot and vctrl 0.95 V (ideal rail, schematic, 0.25 um loads, one 60 ns run each) and the XMBS current at ss_cold and vctrl 1.3 V (DC run of vtoi alone).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - XMBS, XMBC (um)
+        - XMBS current (uA)
+        - f at 8-12, 12-16, 16-20, 20-30, 45-60 ns (GHz)
+        - Mirror VSD - VDSAT at ss_cold (mV)
+      * - 4.2/4, 10/0.35 (starting point)
+        - 60
+        - 1.0210, 1.0400, 1.0403, 1.0403, 1.0403
+        - 87
+      * - 2.1/4, 10/0.35
+        - 33
+        - 1.0250, 1.0404, 1.0403, 1.0403, 1.0403
+        - 34
+      * - 2.1/4, 5/0.35 (kept)
+        - 29
+        - 1.0240, 1.0407, 1.0404, 1.0403, 1.0403
+        - 73
+      * - 2.1/4, 3/0.35
+        - 26
+        - 1.0234, 1.0412, 1.0408, 1.0405, 1.0405
+        - 109
+      * - 1.26/4, 10/0.35
+        - 20
+        - 1.0412, 1.0434, 1.0413, 1.0409, 1.0409
+        - -3
+      * - 0.42/4, 10/0.35 (first cut)
+        - not run
+        - 0.9189, 1.1096, 1.1379, 1.0807, 1.0525
+        - -
+
+   2.1/4 um with XMBC at 5/0.35 um halves the current and keeps the frequency within 0.04 % of its final value from 12 ns. A narrower XMBC restores vcas's level at the lower current, which keeps the PMOS mirror devices above VDSAT. Below about 20 uA the mirror's VSD runs out and vcas settles too slowly for the trim's window.
+
+Layout
+   The split is drawn in ``layout/vco_core.py``. The vdd n-well holds the reset driver and vtoi's enable inverter, and the vring n-well holds the rest of vtoi's PMOS row and joins the ring's well. The rails carry their own labels (vdd and vss on the reset driver's ring, vring on the strap between vtoi and the ring), and ngate is labelled on a met3 pad over its riser. XMCM and its tracks are removed. The loads and the vbp diode are drawn at 0.28 um. At that pitch the loads' outp drain strips met the nmos row's outn strips between the output buses, so the load row now starts at 0.96 um and the nmos row at 2.4 um, where no two come closer than 0.4 um. A cross-pair gate tie that meets its bus within a via pitch of a drain's via now joins that via on met1.
+
+   ``signoff run signoff/vco_core.toml`` ends in SIGNOFF PASS on commit 63f6d53 with the core_via fault caught by LVS. The extracted core holds 312 devices (320 before, XMCM's eight fingers removed), and the core measures 143.24 by 42.58 um, 6099 um2 (7263 um2 before). The ring nodes carry 18.3 to 18.8 fF of wiring, each stage's pair within 0.13 fF, and vbp 47.6 fF. core_f_high is 1.355 GHz at ss_cold, with vring fed at 8/9 of vdd through 0.5 ohm in ``benches/core.sp``.
+
+Planted faults
+   ``reset_polarity`` and ``vtoi_resistor`` were rewritten for the new netlists and still patch the schematic and the layout script alike, so LVS matches on the patched copies. On copies of 63f6d53 with the first-cut regulator, ``reset_polarity`` latched the ring at tt and vctrl 0.9 V (no_latch 1, ``startup``), and ``vtoi_resistor`` gave f_high 0.533 GHz at tt (``tuning``). ``core_via`` fails LVS. ``supply_compensation`` was removed with XMCM.
+
+Phase noise
+   On the extracted core (ideal rail, ``noise``), the estimate is -85.61, -85.99, -85.63, -85.44 and -85.51 dBc/Hz at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the bias chain's part -85.64, -86.02, -85.66, -85.47 and -85.54. The row holds by 0.44 dB at ff_cold, against -85.82 before. The vbp diode now gives 11.7 % of the bias chain's noise power at ff_cold, because at 0.28 um it has less gate area. The cascode bias makes no difference (the same run with XMBS at 4.2/4 gave -85.44).
+
+Start-up
+   On the extracted core, startup at ss_hot and vctrl 0.9 V gives 7.00 ns with the ideal rail and 7.24 ns with the first-cut regulator (7.73 ns before), so startup_8ns holds. vbp settles in 7.90 and 10.57 ns.

@@ -1,17 +1,18 @@
 * Lee-Kim delay cell
 
-* The P/N ratio sets the supply pushing. A higher supply raises the swing, which
-* slows the cell, and raises the input pair's drive and the loads' VSD, which
-* speed it. Loads of 56/0.35 against an input pair of 12 and a cross pair of 6
-* make the swing term (-5.6 %/100 mV at fixed vbp) outweigh the drive (+3.5) and
-* load (+1.3) terms, so the ring alone runs at -0.3 to -1.2 %/100 mV over the
-* corners and cancels most of the bias current's rise with vdd (+1.2 to +1.8).
-* The input pair was swept from 10 to 16 um: at ff_cold the total has its
-* minimum near 12 to 14 um, so the load length and not the width closes it.
+* The P/N ratio sets the supply pushing. The cell sits on vring, which follows
+* vdd at 8/9, so a higher supply raises the swing, which slows the cell, and
+* raises the input pair's drive and the loads' VSD, which speed it. Loads of
+* 56/0.28 against an input pair of 12 and a cross pair of 6 make the swing term
+* (-5.7 to -5.9 %/100 mV of vdd at fixed VSG) outweigh the drive (+2.8 to +3.1)
+* and load (+1.5 to +1.7) terms, so the ring alone runs at -0.8 to -1.6 %/100 mV
+* at ff_cold and ss_hot and cancels most of the bias current's rise with the
+* rail (+1.3 to +1.9). At 0.25 um the load term at ff_cold reached +2.6, and
+* neither the input pair (10 to 14 um) nor the cross pair (4 to 8 um) closed it.
 .subckt delay_cell vdd vss vbp rst inp inn outp outn
 
 * current-source loads
-XMPP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.28 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 0.35 um cuts the load term from 2.1 to 1.3 %/100 mV and keeps f(1.3 V) at 1.45 GHz at ss_cold
+XMPP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.28 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ shortest L that meets pushing at ff_cold with margin; lowers VSG for the NMOS mirror's headroom on vring
 XMPN outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.28 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ same as XMPP
 
 * input pair

@@ -38,7 +38,7 @@ XMBS vcas vring vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 nf=1 ad=0.61 as=0.61 p
 * Its gates set most of the bias start, because the PMOS mirror's output charges
 * them. 160/2 started the ring in 8.72 ns at ss_hot and 120/1.5 gave 0.5 dB more
 * phase noise at ff_cold than this size.
-XMND ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=140 l=1.75 nf=8 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ flicker noise against start-up, -85.8 dBc/Hz at ff_cold and 7.7 ns at ss_hot on the drawn core with XMCM
+XMND ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=140 l=1.75 nf=8 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ flicker noise against start-up, -85.4 dBc/Hz at ff_cold and 7.0 ns at ss_hot on the drawn core on vring
 XMNM vbp ngate vss vss sky130_fd_pr__nfet_01v8 w=140 l=1.75 nf=8 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ same as XMND, one to one; its drain follows vring; W/L = 80, 8 mV above VDSAT at ss_cold on vring
 
 * vbp diode
