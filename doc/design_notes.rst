@@ -1258,4 +1258,4 @@ Start-up
    On the extracted core, startup at ss_hot and vctrl 0.9 V gives 7.00 ns with the ideal rail and 7.24 ns with the first-cut regulator (7.73 ns before), so startup_8ns holds. vbp settles in 7.90 and 10.57 ns.
 
 With the first-cut regulator
-   The first cut of ring_reg sizes its proportional feed for the ring, the vbp diode and the converter, not for vtoi's two branches and the cascode bias, which now also draw from vring (about twice the vtoi current plus 30 uA). It then cannot hold vring. At ff_cold and the 1.0 GHz trim, ``pushing_terms`` on the extracted core of b7eaac4 read vring at 1.375, 1.406 and 1.437 V for vdd at 1.75, 1.80 and 1.85 V, against 8/9 of vdd (1.556 to 1.644 V), and a tracking of 0.61 V/V. The same core then misses the pushing row, 4.11 %/100 mV at ff_cold and 1.52 at ss_hot (``pushing``), where the ideal rail gives 0.63 and 0.69. f_high at ss_cold falls to 1.218 GHz (``tuning``) against 1.327, because vring is still rising through the tuning window. startup (7.24 ns at ss_hot), tuning at ff_hot (f_low 0.161, f_high 1.983 GHz) and the phase-noise estimate (-85.10 dBc/Hz at ff_cold, gain 2.54 GHz/V) hold. The en-low current is 534 uA at ff_cold and 315 uA at ss_hot (``standby``). These rows are judged again once the regulator's feed carries vtoi.
+   The first cut of ring_reg sizes its proportional feed for the ring, the vbp diode and the converter, not for vtoi's two branches and the cascode bias, which now also draw from vring (about twice the vtoi current plus 30 uA). It then cannot hold vring. At ff_cold and the 1.0 GHz trim, ``pushing_terms`` on the extracted core of b7eaac4 read vring at 1.375, 1.406 and 1.437 V for vdd at 1.75, 1.80 and 1.85 V, against 8/9 of vdd (1.556 to 1.644 V), and a tracking of 0.61 V/V. The same core then misses the pushing row, 4.11 %/100 mV at ff_cold and 1.52 at ss_hot (``pushing``), where the ideal rail gives 0.63 and 0.69. f_high at ss_cold falls to 1.218 GHz (``tuning``) against 1.327, because vring is still rising through the tuning window. startup (7.24 ns at ss_hot), tuning at ff_hot (f_low 0.161, f_high 1.983 GHz) and the phase-noise estimate (-85.10 dBc/Hz at ff_cold, gain 2.54 GHz/V) hold. The en-low current is 534 uA at ff_cold and 315 uA at ss_hot (``standby``). These rows are judged again once the regulator's feed carries vtoi. On the ideal rail, vring delivers 5.23 mA to the core and the converter at ss_cold, 1.7 V and vctrl 1.3 V, and 7.78 mA at ff_cold, 1.8 V and vctrl 1.3 V (3.19 and 3.97 mA near 0.83 and 1.0 GHz), as the means over the last 10 ns of single 30 ns runs of the extracted core.
