@@ -47,10 +47,12 @@ Rgate gate 0 1k
 * less than 0.01 %. The stop bit comes near 2.05 us. Samples start at 250 ns,
 * before the gate opens, to keep the waveform file small.
 .options method=gear
+.options klu
 .save v(clk) v(scan_out) v(gate) v(ref_clk)
 .tran 20p 2.2u 250n 1n
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -15,6 +15,7 @@ Xdut vdd vss en vctrl clk clk_div8 bukit_clock
 Cclk clk vss 50f
 
 .options method=gear
+.options klu
 .save v(clk) v(clk_div8)
 .tran 2p 30n
 

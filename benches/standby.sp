@@ -15,6 +15,7 @@ Xdut vdd vss en vctrl clk clk_div8 bukit_clock
 Cclk clk vss 50f
 
 .options method=gear
+.options klu
 .tran 100p 400n
 
 .control

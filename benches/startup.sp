@@ -15,10 +15,12 @@ Xdut vdd vss en vctrl clk clk_div8 bukit_clock
 Cclk clk vss 50f
 
 .options method=gear
+.options klu
 * At ss_hot a 5 ps step gave the same start-up times as 2 ps (5.22 and 5.23 ns)
 .tran 5p 20n
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

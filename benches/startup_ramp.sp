@@ -15,10 +15,12 @@ Xdut vdd vss en vctrl clk clk_div8 bukit_clock
 Cclk clk vss 50f
 
 .options method=gear
+.options klu
 * Stepped at 5 ps like the start-up bench, whose times at ss_hot did not move from 2 ps
 .tran 5p 50n
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

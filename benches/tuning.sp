@@ -15,10 +15,12 @@ Xdut vdd vss en vctrl clk clk_div8 bukit_clock
 Cclk clk vss 50f
 
 .options method=gear
+.options klu
 .save v(xdut.ringp) v(xdut.ringn)
 .tran 2p 20n
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

@@ -37,6 +37,7 @@ Venable en_source 0 DC {vdd} PWL(0 0 0.2n 0 0.3n {vdd})
 Renable en_source en 100
 Xdut vdd vss en vctrl clk clk_div8 bukit_clock
 Cclk clk vss 50f
+.options klu
 .tran 2p 20n
 """
 

@@ -28,6 +28,7 @@ Xdivider vdd vss clk clk_div8 tspc_div8
 Cwire_div8 clk_div8 vss 20f
 Cclk clk vss 50f
 .options method=gear
+.options klu
 .tran {step} {stop}
 .save {saved}
 """

@@ -35,6 +35,7 @@ Renable en_source en 100
 Xdut vdd vss en vctrl clk clk_div8 bukit_clock
 Cclk clk vss 50f
 .options method=gear
+.options klu
 .tran {step} {stop}
 .save {saved}
 """
