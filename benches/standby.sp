@@ -23,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata standby.dat i(vsupply) v(clk)
+wrdata standby.dat i(vsupply) v(clk) v(xdut.vring) @m.xdut.xconv.xmpen.msky130_fd_pr__pfet_01v8[id] @m.xdut.xconv.xmpb1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xconv.xmpb2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xconv.xmpy1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xconv.xmpy2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xconv.xmpd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xconv.xmpd2.msky130_fd_pr__pfet_01v8[id]
 rusage time
 .endc
 .end

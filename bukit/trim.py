@@ -40,7 +40,19 @@ Cclk clk vss 50f
 .save {saved}
 """
 
-NODES = ["v(xdut.ringp)", "v(xdut.ringn)", "v(clk)", "v(vdd)", "v(xdut.xcore.vbp)", "i(vsupply)"]
+NODES = ["v(xdut.ringp)", "v(xdut.ringn)", "v(clk)", "v(vdd)", "v(xdut.xcore.vbp)", "i(vsupply)", "v(xdut.vring)",
+         "v(xdut.xconv.rail1)", "v(xdut.xconv.rail2)"]
+
+# converter stages on vdd
+# The PMOS devices whose sources sit on vdd carry all that these stages draw,
+# and the predrivers' gates swing only to vring.
+VDD_STAGES = ("xmpen", "xmpb1", "xmpb2", "xmpy1", "xmpy2", "xmpd", "xmpd2")
+PREDRIVERS = (("xmpb1", "v(xdut.xconv.rail1)"), ("xmpb2", "v(xdut.xconv.rail2)"))
+
+
+def stage_probe(device):
+    """Drain-current probe of one PMOS of the converter, a schematic block in every view."""
+    return f"@m.xdut.xconv.{device}.msky130_fd_pr__pfet_01v8[id]"
 
 
 def currents():
@@ -51,7 +63,7 @@ def currents():
 
 def vectors():
     loads, converter = currents()
-    return NODES + converter + loads
+    return NODES + converter + loads + [stage_probe(device) for device in VDD_STAGES]
 
 
 def ring_frequency(waves, start=SETTLE):

@@ -1,18 +1,21 @@
 * Ring to CMOS clock converter
 
-* Complementary self-biased amplifier
+* Self-biased amplifier with complementary inputs
 * ina drives the output branch and inb the bias branch. Two copies with swapped
 * inputs share one bias node. The clamps pull out high (pu low) or low (pd high)
 * while the converter is disabled.
+* The NMOS inputs have no tail. On vring at ss_cold (about 1.5 V) a PMOS and an
+* NMOS tail on one bias node need nearly the whole rail in threshold alone, and
+* the outputs then swung only 0.46 to 1.0 V, so clk stopped. The PMOS tail alone
+* keeps the decision at the ring's low crossing level, where the PMOS inputs work.
 .subckt cmos_conv_amp vdd vss en enb ina inb pu pd bias sp sn out
 
 * enable switches
-XMPE tp enb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, its drop is headroom lost at ss and 1.7 V
-XMNE tn en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, its drop is headroom lost at ss and 1.7 V
+XMPE tp enb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, its drop is headroom lost at ss_cold
+XMNE sn en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, its drop is headroom lost at ss_cold
 
-* self-biased tails
+* self-biased tail
 XMPT sp bias tp vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ wide, so the input devices and not the tail set the slew at ss_cold
-XMNT sn bias tn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ half the PMOS tail, for the PMOS mobility
 
 * bias branch
 XMPB bias inb sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input contract of the ring loads
@@ -62,10 +65,13 @@ XMPX2 rail1 rail2 vring vring sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1 ad=0.22
 XMNX2 rail1 rail2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a quarter of the restoring inverter
 
 * predrivers
+* Their inputs swing to vring only, so a PMOS whose input rests high keeps
+* vdd - vring of gate drive. At ff_hot it passes about 3 uA at the regulator's
+* 0.21 V of dropout.
 XMPB1 pre1 rail1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout of three into the clk driver
-XMNB1 pre1 rail1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout of three into the clk driver
+XMNB1 pre1 rail1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as wide as the PMOS, so that the threshold sits near the middle of rail1's 0 to vring swing
 XMPB2 pre2 rail2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the load on rail1
-XMNB2 pre2 rail2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the load on rail1
+XMNB2 pre2 rail2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMNB1
 
 * second cross-coupled pair
 XMPY1 pre2 pre1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the predriver
