@@ -37,7 +37,12 @@ RESIDUAL_FLOOR = 0.5e-12
 SETTLED_SPAN = 8e-9
 SETTLED_LIMIT = 0.005
 
-SAVED = ["v(clk)", "v(vdd)", "v(xdut.ringp)", "v(xdut.ringn)"]
+# vring must hold its level over the same span. 1 mV is the tone that 10 mV of
+# ripple leaves on vring at the -20 dB of the rejection rows.
+RAIL = "v(xdut.vring)"
+RAIL_SETTLED_LIMIT = 1e-3
+
+SAVED = ["v(clk)", "v(vdd)", RAIL, "v(xdut.ringp)", "v(xdut.ringn)"]
 
 
 def supply(vdd, tones=TONES, amplitude=AMPLITUDE, start=RIPPLE_START):
@@ -133,17 +138,49 @@ def figures(edges, tones=TONES, start=RIPPLE_START, amplitude=AMPLITUDE, least=L
 
 
 def node_ripple(time, values, tones=TONES, start=RIPPLE_START):
-    """Amplitude of each tone in a sampled voltage after start, by least squares on the samples."""
-    time, values = numpy.asarray(time), numpy.asarray(values)
+    """Amplitude of each tone in a sampled voltage after start, by least squares on the samples.
+
+    A level, a slope and a bend are fitted beside the tones, so that a rail that
+    still drifts a little does not leak into the 10.7 MHz tone.
+    """
+    time, values = numpy.asarray(time, dtype=float), numpy.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise ValueError("time and values must be two vectors of one length")
+    if not numpy.all(numpy.isfinite(values)):
+        raise ValueError("a sampled value is not finite")
     late = time >= start
-    if numpy.count_nonzero(late) < 4 * len(tones):
+    if numpy.count_nonzero(late) < 4 * len(tones) + 3:
         raise ValueError("too few samples after the ripple starts")
-    columns = [numpy.ones(numpy.count_nonzero(late))]
+    span = (time[late] - start) / max(time[late][-1] - start, 1e-30)
+    columns = [numpy.ones(numpy.count_nonzero(late)), span, span ** 2]
     for _, hertz in tones:
         phase = 2 * math.pi * hertz * (time[late] - start)
         columns += [numpy.sin(phase), numpy.cos(phase)]
     solution, *_ = numpy.linalg.lstsq(numpy.column_stack(columns), values[late], rcond=None)
-    return {name: math.hypot(solution[1 + 2 * index], solution[2 + 2 * index]) for index, (name, _) in enumerate(tones)}
+    return {name: math.hypot(solution[3 + 2 * index], solution[4 + 2 * index]) for index, (name, _) in enumerate(tones)}
+
+
+def rejection_db(supply, rail):
+    """The rail's tone over the supply's in dB at each tone, from two node_ripple results."""
+    values = {}
+    for name, depth in supply.items():
+        if name not in rail:
+            raise ValueError(f"the rail has no amplitude at the {name} tone")
+        if not depth > 0:
+            raise ValueError(f"the supply carries no {name} tone to refer the rail to")
+        # a rail that carries none of the tone reads far below any limit, not as an error
+        values[name] = 20 * math.log10(max(rail[name], 1e-9 * depth) / depth)
+    return values
+
+
+def rail_change(time, values, start=RIPPLE_START, span=SETTLED_SPAN):
+    """Change of a rail's mean level between the two halves of the span before start, in volts."""
+    time, values = numpy.asarray(time, dtype=float), numpy.asarray(values, dtype=float)
+    early = (time >= start - span) & (time < start - span / 2)
+    late = (time >= start - span / 2) & (time < start)
+    if numpy.count_nonzero(early) < 3 or numpy.count_nonzero(late) < 3:
+        raise ValueError("too few samples of the rail before the ripple starts")
+    return float(numpy.mean(values[late]) - numpy.mean(values[early]))
 
 
 def settled_change(edges, start=RIPPLE_START, span=SETTLED_SPAN):
@@ -176,6 +213,11 @@ def main():
     print(f"period change over the {SETTLED_SPAN * 1e9:g} ns before the ripple: {change:+.3%}", flush=True)
     if abs(change) > SETTLED_LIMIT:
         raise RuntimeError(f"the ring has not settled when the ripple starts ({change:+.3%} of period)")
+    rail_moved = rail_change(time, waves[RAIL])
+    level = float(numpy.mean(waves[RAIL][(time >= RIPPLE_START - SETTLED_SPAN / 2) & (time < RIPPLE_START)]))
+    print(f"vring at {level:.4f} V moves {rail_moved * 1e3:+.3f} mV over the {SETTLED_SPAN * 1e9:g} ns before the ripple", flush=True)
+    if abs(rail_moved) > RAIL_SETTLED_LIMIT:
+        raise RuntimeError(f"vring has not settled when the ripple starts ({rail_moved * 1e3:+.3f} mV)")
     values = figures(edges[(edges >= RIPPLE_START + GUARD) & (edges <= STOP)])
 
     # read the ring's own crossings too, which leave the converter's delay out
@@ -188,11 +230,20 @@ def main():
         if abs(amplitude / AMPLITUDE - 1) > 0.2:
             raise RuntimeError(f"vdd carries {amplitude * 1e3:.2f} mV at the {name} tone, not about {AMPLITUDE * 1e3:g} mV")
 
+    # refer vring's tones to those that reach vdd
+    rail = node_ripple(time, waves[RAIL])
+    rejection = rejection_db(node, rail)
+
     print(f"trim_vctrl_v = {vctrl:.4f}")
     for name, value in values.items():
         print(f"{name} = {value}" if name == "edges" else f"{name} = {value:.4f}")
     for name, amplitude in node.items():
         print(f"vdd_{name}_mv = {amplitude * 1e3:.4f}")
+    print(f"vring_v = {level:.4f}")
+    for name, amplitude in rail.items():
+        print(f"vring_{name}_mv = {amplitude * 1e3:.4f}")
+    for name, value in rejection.items():
+        print(f"vring_{name}_db = {value:.2f}")
     return 0
 
 

@@ -4,7 +4,7 @@ import sys
 
 import numpy
 
-from . import pushing, spice, trim, wave
+from . import pushing, ripple, spice, trim, wave
 
 HEIGHT = 0.100
 EDGE = 100e-12
@@ -16,7 +16,11 @@ STOP = FIRST + 4 * HOLD
 SETTLED_SPAN = 6e-9
 LEAST_SETTLED = 4
 
-SAVED = ["v(clk)", "v(vdd)", "v(xdut.ringp)", "v(xdut.ringn)"]
+# The ring's period moves by about 1.2 % per 100 mV of vring, so 10 mV of drift
+# in that span shifts the settled period by about 0.1 %, against the row's 4 %.
+RAIL_SETTLED_LIMIT = 10e-3
+
+SAVED = ["v(clk)", "v(vdd)", ripple.RAIL, "v(xdut.ringp)", "v(xdut.ringn)"]
 NAMES = ("up", "up_return", "down", "down_return")
 
 
@@ -87,6 +91,12 @@ def main():
     waves = spice.simulate("step", body, SAVED)
     time = waves["time"]
     print(f"trim_vctrl_v = {vctrl:.4f}")
+
+    # vring must have settled, or the settled period holds its drift
+    moved = ripple.rail_change(time, waves[ripple.RAIL], FIRST, SETTLED_SPAN)
+    print(f"vring moves {moved * 1e3:+.3f} mV over the {SETTLED_SPAN * 1e9:g} ns before the first step", flush=True)
+    if abs(moved) > RAIL_SETTLED_LIMIT:
+        raise RuntimeError(f"vring has not settled before the first step ({moved * 1e3:+.3f} mV)")
 
     # read clk, then the ring's own crossings, which leave the converter's delay out
     places = (("", wave.crossings(time, waves["v(clk)"], vdd / 2, "rise")),

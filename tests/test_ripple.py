@@ -174,3 +174,69 @@ def test_settled_change_of_a_settling_ring():
     assert ripple.settled_change(speeding) == pytest.approx(-0.05, rel=1e-6)
     with pytest.raises(ValueError):
         ripple.settled_change(numpy.arange(0, start - 8e-9, 1e-9))
+
+
+def rail_samples(depths, phases, step=5e-12, drift=0.0):
+    """A 1.6 V rail with the given tone depths, a 1 GHz ring ripple of 2 mV and an optional settling tail."""
+    time = numpy.arange(0, ripple.STOP, step)
+    values = 1.6 + 0.002 * numpy.sin(2 * math.pi * 1e9 * time) + drift * numpy.exp(-time / 60e-9)
+    for name, depth in depths.items():
+        values += numpy.where(time >= START, depth * numpy.sin(2 * math.pi * HERTZ[name] * (time - START) + phases[name]), 0)
+    return time, values
+
+
+def test_rejection_of_unequal_tones_in_both_orders():
+    print("10 mV of each tone on vdd, and 1, 0.5 and 2 mV on the rail, then the same depths reversed")
+    phases = {"10mhz": 0.4, "37mhz": -1.2, "130mhz": 2.5}
+    supply = ripple.node_ripple(*rail_samples({name: 0.010 for name in HERTZ}, phases))
+    for depths, expected in (({"10mhz": 1e-3, "37mhz": 0.5e-3, "130mhz": 2e-3}, (-20.0, -26.02, -13.98)),
+                             ({"10mhz": 2e-3, "37mhz": 1e-3, "130mhz": 0.5e-3}, (-13.98, -20.0, -26.02))):
+        rail = ripple.node_ripple(*rail_samples(depths, phases, step=7e-12, drift=2e-3))
+        rejection = ripple.rejection_db(supply, rail)
+        for name, value in zip(HERTZ, expected):
+            assert rejection[name] == pytest.approx(value, abs=0.25)
+
+
+def test_rejection_needs_a_supply_tone_and_every_rail_tone():
+    supply = {"10mhz": 0.010, "37mhz": 0.0, "130mhz": 0.010}
+    with pytest.raises(ValueError, match="no 37mhz tone"):
+        ripple.rejection_db(supply, {name: 1e-3 for name in HERTZ})
+    with pytest.raises(ValueError, match="130mhz"):
+        ripple.rejection_db({name: 0.010 for name in HERTZ}, {"10mhz": 1e-3, "37mhz": 1e-3})
+
+
+def test_rail_without_a_tone_reads_far_below_the_limit():
+    supply = {name: 0.010 for name in HERTZ}
+    rejection = ripple.rejection_db(supply, {"10mhz": 0.0, "37mhz": 1e-3, "130mhz": 1e-3})
+    assert rejection["10mhz"] < -100
+    assert rejection["37mhz"] == pytest.approx(-20.0)
+
+
+def test_node_ripple_refuses_garbled_samples():
+    time, values = rail_samples({"10mhz": 1e-3}, {"10mhz": 0.0})
+    broken = values.copy()
+    broken[100] = numpy.nan
+    with pytest.raises(ValueError, match="finite"):
+        ripple.node_ripple(time, broken)
+    with pytest.raises(ValueError, match="one length"):
+        ripple.node_ripple(time, values[:-1])
+    with pytest.raises(ValueError, match="too few"):
+        ripple.node_ripple(time[time < START + 1e-9][-5:], values[time < START + 1e-9][-5:])
+
+
+def test_rail_change_of_a_settling_rail():
+    print("a rail 4 mV below its level with a 3 ns time constant, rising and then falling")
+    time = numpy.arange(0, START, 10e-12)
+    span = ripple.SETTLED_SPAN
+    rising = 1.6 - 4e-3 * numpy.exp(-(time - (START - span)) / 3e-9)
+
+    # the mean of the exponential over each half of the span
+    def half_mean(first, last):
+        return -4e-3 * 3e-9 * (math.exp(-first / 3e-9) - math.exp(-last / 3e-9)) / (last - first)
+    expected = half_mean(span / 2, span) - half_mean(0, span / 2)
+    assert ripple.rail_change(time, rising) == pytest.approx(expected, rel=0.01)
+    assert expected > 1e-3
+    assert ripple.rail_change(time, 3.2 - rising) == pytest.approx(-expected, rel=0.01)
+    assert ripple.rail_change(time, numpy.full_like(time, 1.6)) == pytest.approx(0, abs=1e-12)
+    with pytest.raises(ValueError):
+        ripple.rail_change(time[time < START - span / 2], rising[time < START - span / 2])
