@@ -101,7 +101,7 @@ def phase_noise_dbc(gain_hz_per_v, vctrl_noise, offset=OFFSET_HZ):
 def trim_and_gain(vdd):
     """The vctrl of 1.0 GHz with the waveforms of its run, the gain there in Hz/V, and the mean vring of the gain runs."""
     vctrl, _, waves = trim.search(vdd)
-    saved = trim.vectors() + [RAIL]
+    saved = trim.vectors() + ([] if RAIL in trim.vectors() else [RAIL])
     points, rails = [], []
     for sign, label in ((-1, "low"), (1, "high")):
         run = spice.simulate(f"gain_{label}", trim.circuit(vctrl + sign * STEP_V, vdd, trim.STOP, saved), saved)

@@ -227,10 +227,13 @@ def main():
     # trim at 1.8 V, the same vctrl as the pushing row, and read the rail around it
     vctrl, _, waves = trim.search(pushing.NOMINAL)
     running = running_vtoi(waves)
-    saved = trim.vectors() + [RAIL]
+    saved = trim.vectors() + ([] if RAIL in trim.vectors() else [RAIL])
     rails, macro = [], []
     for supply in SUPPLIES:
-        run = spice.simulate(f"rail{round(supply * 1000)}", trim.circuit(vctrl, supply, trim.STOP, saved), saved)
+        if supply == pushing.NOMINAL and RAIL in waves:
+            run = waves
+        else:
+            run = spice.simulate(f"rail{round(supply * 1000)}", trim.circuit(vctrl, supply, trim.STOP, saved), saved)
         window = run["time"] >= trim.SETTLE
         rails.append(float(numpy.mean(run[RAIL][window])))
         macro.append(trim.ring_frequency(run))
