@@ -1259,3 +1259,30 @@ Start-up
 
 With the first-cut regulator
    The first cut of ring_reg sizes its proportional feed for the ring, the vbp diode and the converter, not for vtoi's two branches and the cascode bias, which now also draw from vring (about twice the vtoi current plus 30 uA). It then cannot hold vring. At ff_cold and the 1.0 GHz trim, ``pushing_terms`` on the extracted core of b7eaac4 read vring at 1.375, 1.406 and 1.437 V for vdd at 1.75, 1.80 and 1.85 V, against 8/9 of vdd (1.556 to 1.644 V), and a tracking of 0.61 V/V. The same core then misses the pushing row, 4.11 %/100 mV at ff_cold and 1.52 at ss_hot (``pushing``), where the ideal rail gives 0.63 and 0.69. f_high at ss_cold falls to 1.218 GHz (``tuning``) against 1.327, because vring is still rising through the tuning window. startup (7.24 ns at ss_hot), tuning at ff_hot (f_low 0.161, f_high 1.983 GHz) and the phase-noise estimate (-85.10 dBc/Hz at ff_cold, gain 2.54 GHz/V) hold. The en-low current is 534 uA at ff_cold and 315 uA at ss_hot (``standby``). These rows are judged again once the regulator's feed carries vtoi. On the ideal rail, vring delivers 5.23 mA to the core and the converter at ss_cold, 1.7 V and vctrl 1.3 V, and 7.78 mA at ff_cold, 1.8 V and vctrl 1.3 V (3.19 and 3.97 mA near 0.83 and 1.0 GHz), as the means over the last 10 ns of single 30 ns runs of the extracted core.
+
+With the regulator of 0bd810f
+   After the merge of the regulator (0bd810f) and of the converter's split (22d7c8f), the core was run again on the extracted core of dce122c (``signoff sim ... --samples 0``, one run each).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, corner
+        - Figures
+      * - headroom, ss_cold
+        - vring 1.526 V, feed 21.0, NMOS mirror 12.3, load 423.4, degenerated NMOS -3.3 mV above VDSAT
+      * - tuning, ss_cold
+        - f_low 0.0203, f_high 1.352 GHz
+      * - tuning, ff_hot
+        - f_low 0.172, f_high 1.971 GHz
+      * - pushing, ff_cold and ss_hot
+        - 0.756 and 0.958 %/100 mV
+      * - startup, ss_hot
+        - 7.37 ns at vctrl 0.9 V (vbp 7.50 ns), 4.68 ns at 1.3 V, no latch
+      * - noise, ff_cold
+        - -85.46 dBc/Hz, bias chain -85.48, gain 2.45 GHz/V
+      * - pushing_terms, ff_cold
+        - rail tracking 0.825 V/V, bias current +1.84, ring at fixed VSG -0.71 (load +1.61, swing -5.41, drive +3.09) %/100 mV
+      * - pushing_terms, ss_hot
+        - rail tracking 0.870 V/V, bias current +1.22, ring at fixed VSG -1.44 (load +1.46, swing -5.71, drive +2.82) %/100 mV
+
+   The regulator's proportional feed is 38.6 times a replica of a third of the NMOS mirror, sized for the starting split. With vtoi on vring it falls short at ff. At ff_cold, ``reg_loop`` found the shunt off and vring 3.40 % and 3.30 % low at vctrl 0.9 and 1.3 V, so its level row fails there and the loop's margins cannot be read. A scratch copy with the replica diode XMRD at 47.4 um instead of 56 um (the feed 18 % larger) held vring within 0.50 % at every vctrl at ff_cold, with 0.28 to 0.72 mA in the shunt and phase margins of 60.6 to 85.3 degrees. That change belongs to the regulator and is not made here.
