@@ -1246,7 +1246,7 @@ Cascode bias
 Layout
    The split is drawn in ``layout/vco_core.py``. The vdd n-well holds the reset driver and vtoi's enable inverter, and the vring n-well holds the rest of vtoi's PMOS row and joins the ring's well. The rails carry their own labels (vdd and vss on the reset driver's ring, vring on the strap between vtoi and the ring), and ngate is labelled on a met3 pad over its riser. XMCM and its tracks are removed. The loads and the vbp diode are drawn at 0.28 um. At that pitch the loads' outp drain strips met the nmos row's outn strips between the output buses, so the load row now starts at 0.96 um and the nmos row at 2.4 um, where no two come closer than 0.4 um. A cross-pair gate tie that meets its bus within a via pitch of a drain's via now joins that via on met1.
 
-   ``signoff run signoff/vco_core.toml`` ends in SIGNOFF PASS on commit 63f6d53 with the core_via fault caught by LVS. The extracted core holds 312 devices (320 before, XMCM's eight fingers removed), and the core measures 143.24 by 42.58 um, 6099 um2 (7263 um2 before). The ring nodes carry 18.3 to 18.8 fF of wiring, each stage's pair within 0.13 fF, and vbp 47.6 fF. core_f_high is 1.355 GHz at ss_cold, with vring fed at 8/9 of vdd through 0.5 ohm in ``benches/core.sp``.
+   ``signoff run signoff/vco_core.toml`` ends in SIGNOFF PASS on commits 63f6d53 and c77e460, with the core_via fault caught by LVS. The extracted core holds 312 devices (320 before, XMCM's eight fingers removed), and the core measures 143.24 by 42.58 um, 6099 um2 (7263 um2 before). In the run of c77e460 the ring nodes carry 18.2 to 18.7 fF of wiring, each stage's pair within 0.15 fF, and vbp 49.0 fF. core_f_high is 1.319 GHz at ss_cold and 1.618 GHz at tt, with vring fed at 8/9 of vdd through 0.5 ohm in ``benches/core.sp``. At 0.25 um it was 1.355 GHz at ss_cold.
 
 Planted faults
    ``reset_polarity`` and ``vtoi_resistor`` were rewritten for the new netlists and still patch the schematic and the layout script alike, so LVS matches on the patched copies. On copies of 63f6d53 with the first-cut regulator, ``reset_polarity`` latched the ring at tt and vctrl 0.9 V (no_latch 1, ``startup``), and ``vtoi_resistor`` gave f_high 0.533 GHz at tt (``tuning``). ``core_via`` fails LVS. ``supply_compensation`` was removed with XMCM.
