@@ -1285,4 +1285,4 @@ With the regulator of 0bd810f
       * - pushing_terms, ss_hot
         - rail tracking 0.870 V/V, bias current +1.22, ring at fixed VSG -1.44 (load +1.46, swing -5.71, drive +2.82) %/100 mV
 
-   The regulator's proportional feed is 38.6 times a replica of a third of the NMOS mirror, sized for the starting split. With vtoi on vring it falls short at ff. At ff_cold, ``reg_loop`` found the shunt off and vring 3.40 % and 3.30 % low at vctrl 0.9 and 1.3 V, so its level row fails there and the loop's margins cannot be read. A scratch copy with the replica diode XMRD at 47.4 um instead of 56 um (the feed 18 % larger) held vring within 0.50 % at every vctrl at ff_cold, with 0.28 to 0.72 mA in the shunt and phase margins of 60.6 to 85.3 degrees. That change belongs to the regulator and is not made here. The regulator of e7af542, merged in be9024a, lowers the feed to 36 times the replica, so the shortfall grows. At ff_hot, ``reg_loop`` found vring 1.32, 4.50 and 5.24 % low at vctrl 0.5, 0.9 and 1.3 V with under 20 uA in the shunt, and the loop's margins could not be read at any of the three. The pushing row still holds at ff_cold with 0.931 %/100 mV. On b4a312c, the same merge, headroom at ss_cold gives vring 1.503 V, feed 47.2, NMOS mirror 0.6, load 419.8 and degenerated NMOS -24.0 mV above VDSAT, f_high at ss_cold is 1.314 GHz, pushing at ss_hot 0.858 %/100 mV and startup at ss_hot 7.36 ns. vtoi adds about twice the bias current to the rail. The scratch copy above, whose replica ratio was 45.6 (a feed of about 15 times the bias current, against 12 at 36), is the one tested figure that held vring at ff_cold.
+   The regulator's proportional feed is 38.6 times a replica of a third of the NMOS mirror, sized for the starting split. With vtoi on vring it falls short at ff. At ff_cold, ``reg_loop`` found the shunt off and vring 3.40 % and 3.30 % low at vctrl 0.9 and 1.3 V, so its level row fails there and the loop's margins cannot be read. A scratch copy with the replica diode XMRD at 47.4 um instead of 56 um (the feed 18 % larger) held vring within 0.50 % at every vctrl at ff_cold, with 0.28 to 0.72 mA in the shunt and phase margins of 60.6 to 85.3 degrees. That change belongs to the regulator and is not made here. The regulator of e7af542, merged in be9024a, lowers the feed to 36 times the replica, so the shortfall grows. At ff_hot, ``reg_loop`` found vring 1.32, 4.50 and 5.24 % low at vctrl 0.5, 0.9 and 1.3 V with under 20 uA in the shunt, and the loop's margins could not be read at any of the three. The pushing row still holds at ff_cold with 0.931 %/100 mV. On b4a312c, the same merge, headroom at ss_cold gives vring 1.503 V, feed 47.2, NMOS mirror 0.6, load 419.8 and degenerated NMOS -24.0 mV above VDSAT, f_high at ss_cold is 1.314 GHz, pushing at ss_hot 0.858 %/100 mV, startup at ss_hot 7.36 ns, and the phase-noise estimate -85.43 dBc/Hz at ff_cold and -85.53 at ff_hot (bias chain -85.45 and -85.57). vtoi adds about twice the bias current to the rail. The scratch copy above, whose replica ratio was 45.6 (a feed of about 15 times the bias current, against 12 at 36), is the one tested figure that held vring at ff_cold.
