@@ -38,7 +38,7 @@ XMBN nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd
 * XMRB sees the replica's drain fall and XMRK pulls the gate down until the drain
 * recovers, and the bleed then turns the boost off within a nanosecond.
 XMRP d ngate vss vss sky130_fd_pr__nfet_01v8 w=46.8 l=1.75 nf=3 ad=9.05 as=9.05 pd=102.6 ps=102.6 $ a third of XMND, 82 um2 of gate on ngate
-XMRD d g vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=3 ad=11.6 as=11.6 pd=131.2 ps=131.2 $ feed over replica 36 by width, so the shunt keeps 0.15 to 0.28 mA at ff and vctrl 0.9 V
+XMRD d g vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=3 ad=9.28 as=9.28 pd=105.0 ps=105.0 $ feed over replica 45 by width, for the ring and vtoi's two branches on vring; the shunt keeps 0.24 to 0.47 mA at ff and vctrl 0.9 V
 XMRF vdd d g vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ its VGS sets the replica's VSD
 XMRS g nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a fraction of a microampere, only holds the follower on
 XMRB k d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while the replica's drain sits within |VTP| of vdd
@@ -51,12 +51,12 @@ XMF3 vring g vdd vdd sky130_fd_pr__pfet_01v8 w=540 l=0.25 nf=30 ad=78.3 as=78.3 
 XMF4 vring g vdd vdd sky130_fd_pr__pfet_01v8 w=540 l=0.25 nf=30 ad=78.3 as=78.3 pd=1090 ps=1090 $ same as XMF1
 
 * fixed feed
-* Both sinks add to the replica's current, so the feed carries 36 times their
+* Both sinks add to the replica's current, so the feed carries 45 times their
 * sum at the feed's own VSD. The standing part stays on while en is low, because
 * the keeper's share alone falls short of the ring's standby draw at ss_hot.
 XMXE d en fs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable switch
-XMXS fs nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter unit, about 0.09 mA of feed for the converter's static draw
-XMXK d nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three quarters of a unit, about 0.24 mA of standing shunt current, 0.09 mA left at ff_hot and vctrl 0.5 V
+XMXS fs nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter unit, about 0.1 mA of feed for the converter's static draw
+XMXK d nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three quarters of a unit, about 0.3 mA of standing shunt current, 0.13 mA left at ff_hot and vctrl 0.5 V
 
 * error amplifier
 XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.28 as=9.28 pd=130.3 ps=130.3 $ eight units, 70 uA; wide for 0.2 V of VDS at ss_cold
