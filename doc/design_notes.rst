@@ -1290,30 +1290,30 @@ With the regulator of 0bd810f
 Ring regulator
 --------------
 
-``ring_reg`` feeds vring from vdd through a wide PMOS and holds it at 8/9 of vdd with a shunt. The feed is set ahead of the load, from a replica of the bias current, so that it always gives a little more than the core and the converter take. The shunt takes the rest, and its loop sets vring's level. The figures below are schematic figures (``--schematic``) from ``signoff sim signoff/bukit_clock.toml BENCH --schematic``, because the drawn core does not have the vring rail yet. Unless a run is named, they come from the circuit of commit e7af542.
+``ring_reg`` feeds vring from vdd through a wide PMOS and holds it at 8/9 of vdd with a shunt. The feed is set ahead of the load, from a replica of the bias current, so that it always gives a little more than the core and the converter take. The shunt takes the rest, and its loop sets vring's level. Unless a run is named, the figures below come from ``signoff sim signoff/bukit_clock.toml BENCH --samples 0`` on commit 291de06 (the kept circuit), with the drawn core extracted and the regulator, converter and divider as schematics. The sizing attempts ran on the schematic core (``--schematic``).
 
 Circuit
    The reference divider has nine segments of about 124 kOhm. Its tap at 5/9 of vdd is vref, filtered by 3 pF to a corner near 190 kHz. A second divider of eight 4.9 kOhm segments gives 5/8 of vring (vsense), and an NMOS pair compares vsense with vref. Both inputs then sit near 1.0 V, where the pair and its PMOS mirror load have room. With the pair's gates at vring's own level of 1.5 to 1.7 V, the pair's drains would sit below its tail, as the first attempts below show.
 
    The amplifier's output aout drives the shunt XMSH through a series zero (XRZ, XCZ), so the loop is an integrator with a zero near 16 MHz. XRSH degenerates the shunt: at a DC point at ss_cold and vctrl 1.3 V the shunt carries 0.67 mA with 2.6 mS where the bare device has 6.1 mS, while at 0.2 mA (tt, 0.5 V) it keeps 1.8 of 2.9 mS. The crossover then does not run away at high vctrl.
 
-   The proportional feed XMF1 to XMF4 (2160/0.25 um) mirrors XMRD, which carries the current of XMRP, a third of the NMOS mirror on ngate. XMRF holds XMRD's drain one VGS above its gate, so XMRD sees 0.3 to 0.5 V of VSD against the feed's 0.18 to 0.24 V. In the kept sizing the feed's slope against vtoi's current lies between 11.3 and 11.9 at every corner (fit over vctrl 0.9 and 1.3 V, XMRD at 56 um). XMRF only pulls the feed's gate up. When ngate steps at enable, XMRD's drain falls, XMRB turns on and XMRK pulls the 5 pF of feed gate down until the drain recovers. The bleed XMRKB then turns the boost off.
+   The proportional feed XMF1 to XMF4 (2160/0.25 um) mirrors XMRD (48 um), which carries the current of XMRP, a third of the NMOS mirror on ngate. The core's vtoi draws both of its branches from vring, so the feed carries 45 times the replica. XMRF holds XMRD's drain one VGS above its gate, so XMRD sees 0.3 to 0.5 V of VSD against the feed's 0.18 to 0.24 V, near enough that the feed's slope against vtoi's current moved by only 5 % over the corners in an earlier sizing (11.3 to 11.9 with XMRD at 56 um, vtoi on vdd). XMRF only pulls the feed's gate up. When ngate steps at enable, XMRD's drain falls, XMRB turns on and XMRK pulls the 5 pF of feed gate down until the drain recovers. The bleed XMRKB then turns the boost off.
 
-   The fixed feed is two resistor-biased sinks on the replica node, so the feed also carries 36 times their current. The switched part covers the converter's static draw while en is high. The standing part stays on while en is low, because the keeper's share alone was less than the ring's standby draw at ss_hot, and vring then sagged by 0.85 % before enable with the shunt off.
+   The fixed feed is two resistor-biased sinks on the replica node, so the feed also carries 45 times their current. The switched part covers the converter's static draw while en is high. The standing part stays on while en is low, because the keeper's share alone was less than the ring's standby draw at ss_hot, and vring then sagged by 0.85 % before enable with the shunt off.
 
 Budgets
-   The MOS capacitors hold 9400 um2 of gate: 9000 um2 (75 pF) on vring, 360 um2 on vref and 40 um2 in XCZ. At the 1.0 GHz trim at tt the macro draws 4.53 mA, the regulator's own branches take 241 uA (amplifier 99, replica branch 99, sense divider 41 and reference 2 uA), and the shunt carries 16.5 % of the ring and converter's current (``current`` bench). The feed's VSD is 0.18 V against a VDSAT of 0.15 V at 5.5 mA at ss_cold and vctrl 1.3 V, and 0.24 V against 0.19 V at 8.2 mA at ff_hot (DC points), so the feed keeps 30 to 45 mV above VDSAT, short of the 50 mV line of the headroom stack.
+   The MOS capacitors hold 9400 um2 of gate: 9000 um2 (75 pF) on vring, 360 um2 on vref and 40 um2 in XCZ. At the 1.0 GHz trim at tt the macro draws 5.47 mA, the regulator's own branches take 261 uA (amplifier 100, replica branch 119, sense divider 41 and reference 2 uA), and the shunt carries 13.3 % of the ring and converter's current (``current``; 6.5 to 17.7 % at the other corners). At DC points on the schematic the feed's VSD is 0.178 V against a VDSAT of 0.159 V at 6.7 mA at ss_cold and vctrl 1.3 V, and 0.226 V against 0.210 V at 9.8 mA at ff_hot, so the feed keeps 16 to 19 mV above VDSAT there, short of the 50 mV line of the headroom stack.
 
 Loop measurement
-   ``reg_loop`` runs the macro for 40 ns from an enable at 2 ns, twice. The second run pulses a kit NMOS (2/0.5 um, gate to 1.2 V through 1 kOhm for 0.5 ns with 100 ps edges) from vring to vss at 16 ns, which sinks 135 to 165 uA at its peak, about 75 fC in all. Up to the pulse the runs are identical, so their difference after it holds only the pulse's response. vring's node takes the injected current J less what the shunt S gives back, so T = -S / (J + S) is the loop gain broken at the shunt's drain, from two measured currents and no model of vring's impedance. The bench reads T from the two currents' transforms from 5 MHz to 1.5 GHz, fits one zero over four poles to it up to 1 GHz, and takes the margins from the fit, whose misfit was 0.8 to 8.2 % in every run below. The direct reading is printed beside it, and it takes the fit's place where the fit misses it by more than 60 % or has a right-half-plane pole in the band, which only a loop that rings past the run's end has shown.
+   ``reg_loop`` runs the macro for 40 ns from an enable at 2 ns, twice. The second run pulses a kit NMOS (2/0.5 um, gate to 1.2 V through 1 kOhm for 0.5 ns with 100 ps edges) from vring to vss at 16 ns, which sinks 117 to 165 uA at its peak, 63 to 88 fC in all. Up to the pulse the runs are identical, so their difference after it holds only the pulse's response. vring's node takes the injected current J less what the shunt S gives back, so T = -S / (J + S) is the loop gain broken at the shunt's drain, from two measured currents and no model of vring's impedance. The bench reads T from the two currents' transforms from 5 MHz to 1.5 GHz, fits one zero over four poles to it up to 1 GHz, and takes the margins from the fit, whose misfit was 0.5 to 9.7 % in every run below. The direct reading is printed beside it, and it takes the fit's place where the fit misses it by more than 60 % or has a right-half-plane pole in the band, which only a loop that rings past the run's end has shown.
 
-   A pulse rather than a step, because the loop's integrator brings vring's area after a pulse back to zero, so the ring's phase, which the disturbance moves, returns as well. After a step the ring's phase drifts on, and at vctrl 0.5 V, where the ring runs at 26 to 220 MHz inside the band, the step's difference kept a ripple that the fit missed by 13 to 42 %. The same points read 3 to 8 % with the pulse.
+   A pulse rather than a step, because the loop's integrator brings vring's area after a pulse back to zero, so the ring's phase, which the disturbance moves, returns as well. After a step the ring's phase drifts on, and at vctrl 0.5 V, where the ring runs at 26 to 220 MHz inside the band, the step's difference kept a ripple that the fit missed by 13 to 42 % (schematic, commit e7af542). The same points read 3 to 8 % with the pulse.
 
    The tests prove the method on two loops of known margins with an amplifier node of 300 kOhm and a series zero, like the regulator's, and a 1 GHz current in both runs that stands for the ring (``tests/cases/reg_loop``). The wide loop has 60.63 degrees and 18.86 dB, and the method reads 60.12 and 19.00 directly and 60.09 and 18.71 from the fit. The narrow loop has 41.25 degrees and 9.93 dB, and the method reads 41.17 and 9.92 directly and 42.52 and 9.51 from the fit.
 
-   With ``.options klu`` the step version of the bench at tt and vctrl 0.9 V took 17.1 s of analysis against 20.2 s with the sparse solver, with the same figures to 0.01 degree and 0.01 dB.
+   With ``.options klu`` the step version of the bench at tt and vctrl 0.9 V took 17.1 s of analysis against 20.2 s with the sparse solver (schematic), with the same figures to 0.01 degree and 0.01 dB. A 10 ps time step in place of 5 ps moved the margins by at most 1.1 degrees and 0.15 dB and the rail's figures by 0.01 % at tt and ss_cold on the extracted core, in 153.6 s of analysis against 291.0 s, so the bench runs with 10 ps.
 
-.. list-table:: ``reg_loop``, phase margin (deg), gain margin (dB) and crossover (MHz), circuit of e7af542 read with the pulse
+.. list-table:: ``reg_loop``, phase margin (deg), gain margin (dB) and crossover (MHz), extracted core, 5 ps step
    :header-rows: 1
 
    * - Corner
@@ -1321,25 +1321,25 @@ Loop measurement
      - vctrl 0.9 V
      - vctrl 1.3 V
    * - tt
-     - 54.0, 22.7, 35.2
-     - 69.4, 20.3, 36.4
-     - 90.6, 22.1, 30.3
+     - 55.1, 20.2, 34.6
+     - 68.9, 19.1, 37.1
+     - 92.3, 22.4, 27.6
    * - ss_cold
-     - 52.4, 21.1, 34.0
-     - 67.3, 19.5, 36.5
-     - 96.9, 22.4, 24.4
+     - 52.9, 21.3, 31.1
+     - 70.0, 19.2, 34.0
+     - 91.1, 23.6, 25.5
    * - ss_hot
-     - 57.4, 23.6, 26.0
-     - 67.0, 20.0, 31.1
-     - 98.1, 22.1, 19.5
+     - 59.0, 24.4, 25.2
+     - 70.1, 20.8, 29.2
+     - 105.4, 23.6, 16.7
    * - ff_cold
-     - 54.3, 20.8, 44.7
-     - 75.7, 22.7, 30.8
-     - 86.7, 20.8, 40.2
+     - 54.3, 18.3, 45.1
+     - 68.9, 19.4, 40.6
+     - 87.0, 20.7, 39.6
    * - ff_hot
-     - 65.9, 23.8, 29.0
-     - 73.2, 20.8, 35.4
-     - 90.5, 22.9, 30.8
+     - 64.0, 22.2, 32.6
+     - 72.0, 19.7, 37.8
+     - 95.9, 24.1, 26.8
 
 .. list-table:: vring from the same runs: mean error over 30 to 40 ns, largest error from 10 ns after enable on (both in % of 8/9 vdd), and the shunt's current (mA)
    :header-rows: 1
@@ -1350,41 +1350,41 @@ Loop measurement
      - vctrl 0.9 V
      - vctrl 1.3 V
    * - tt
-     - 0.25, 0.35, 0.29
-     - 0.22, 0.33, 0.28
-     - 0.30, 1.67, 0.32
-     - 0.82, 1.82, 0.83
+     - 0.25, 0.51, 0.30
+     - 0.21, 0.44, 0.27
+     - 0.43, 1.39, 0.48
+     - 0.92, 2.27, 0.91
    * - ss_cold
-     - 0.59, 0.67, 0.28
-     - 0.57, 0.67, 0.28
-     - 0.68, 2.57, 0.36
-     - 1.66, 3.59, 1.32
+     - 0.59, 0.72, 0.24
+     - 0.56, 0.73, 0.24
+     - 0.86, 1.97, 0.48
+     - 1.53, 3.31, 1.06
    * - ss_hot
-     - 0.28, 0.33, 0.22
-     - 0.11, 0.21, 0.19
-     - 0.25, 3.20, 0.45
-     - 1.27, 3.36, 1.00
+     - 0.32, 0.50, 0.24
+     - 0.03, 0.34, 0.17
+     - 0.61, 3.07, 0.64
+     - 1.42, 3.15, 0.98
    * - ff_cold
-     - -0.03, 0.28, 0.27
-     - -0.03, 0.23, 0.27
-     - -0.02, 0.25, 0.15
-     - 0.35, 0.57, 0.46
+     - -0.00, 0.29, 0.29
+     - -0.03, 0.28, 0.28
+     - 0.09, 0.52, 0.29
+     - 0.45, 1.21, 0.63
    * - ff_hot
-     - -0.23, 0.94, 0.31
-     - -0.83, 0.91, 0.09
-     - -0.28, 0.81, 0.28
-     - 0.16, 0.98, 0.62
+     - -0.18, 0.64, 0.39
+     - -0.69, 0.75, 0.13
+     - -0.05, 0.95, 0.52
+     - 0.35, 1.43, 0.83
 
-   The mean error at vctrl 1.3 V is mostly the end of the settling, not an offset: at ss_cold vring still falls by 0.2 % between 28 and 39 ns, while the integrator moves aout by the 0.25 V that the shunt's degeneration asks at 1.3 mA.
+   The mean error at vctrl 1.3 V is mostly the end of the settling, not an offset: at ss_cold vring still fell by 0.2 % between 28 and 39 ns in a schematic run, while the integrator moved aout by the 0.25 V that the shunt's degeneration asks at 1.3 mA.
 
 Power-up
-   ``reg_powerup`` ramps the supply from 0 V in 10 us with en low and raises en at 12 us. vring is within -0.35 to +0.16 % of its level when en rises at every corner, and the ring then reaches full swing in 4.3 (ff) to 7.1 ns (ss_hot).
+   ``reg_powerup`` ramps the supply from 0 V in 10 us with en low and raises en at 12 us. vring is within -0.31 to +0.18 % of its level when en rises at every corner, and the ring then reaches full swing in 4.75 (ff_cold) to 7.34 ns (ss_hot).
 
 Start-up with the regulator
-   ``startup`` at every corner, with its 12 mismatch samples at each, gave full swing in 5.55 ns at tt and 7.12 ns at ss_hot (7.26 ns in the worst sample), no latch at vctrl 0.9 and 1.3 V in any sample, and conv_startup 7.25 ns at ss_hot. At ss_cold the converter's clock started only after 17.9 ns at vctrl 1.3 V and in some samples at 0.9 V, and at its 1.0 GHz trim (vctrl 1.01 V) it did not toggle within 20 ns, so ``current`` fails there. Its first cross-coupled pair stays latched because the amplifiers' outputs swing only from 0.47 to 1.02 V under a vring of 1.52 V. The same circuit with the first cut of the regulator, whose vring sat 30 mV higher, toggled at 1.01 V and also failed at 1.3 V.
+   ``startup`` gave full swing in 5.90 ns at tt and 7.39 ns at ss_hot, no latch at vctrl 0.9 and 1.3 V, and conv_startup 7.50 ns at ss_hot. With its 12 mismatch samples at every corner on the schematic core the worst swing was 7.26 ns (ss_hot) with no latch. On the schematic core the converter's clock at ss_cold started only after 17.9 ns at vctrl 1.3 V and did not toggle within 20 ns at its 1.0 GHz trim (vctrl 1.01 V), because its first cross-coupled pair stayed latched while the amplifiers' outputs swung only from 0.47 to 1.02 V under a vring of 1.52 V. On the extracted core it started in 4.5 ns at 1.3 V and ``current`` trimmed at 1.09 V there.
 
 Noise of the reference
-   A ``.noise`` run at the DC point with en high at tt shows the divider's resistors making thermal noise: vref carries 61 nV/rtHz at 1 kHz, 57 at 100 kHz, 15 at 1 MHz and 1.7 at 10 MHz, and the nine segments give 38.4 of its 39.6 uV from 1 kHz to 100 MHz. On vring the same run gives 42 nV/rtHz at 1 MHz, and the sense divider, whose 9 kOhm at vsense the loop passes up to its crossover, gives 143 of vring's 228 uV over that band.
+   A ``.noise`` run at the DC point with en high at tt (schematic, commit e7af542) shows the divider's resistors making thermal noise: vref carries 61 nV/rtHz at 1 kHz, 57 at 100 kHz, 15 at 1 MHz and 1.7 at 10 MHz, and the nine segments give 38.4 of its 39.6 uV from 1 kHz to 100 MHz. On vring the same run gives 42 nV/rtHz at 1 MHz, and the sense divider, whose 9 kOhm at vsense the loop passes up to its crossover, gives 143 of vring's 228 uV over that band.
 
 Sizing attempts
    Every attempt below is one run from enable at vctrl 0.9 V on the schematic, on a scratch copy of the netlist, read as the largest error of vring from 10 ns after enable on.
@@ -1416,7 +1416,7 @@ Sizing attempts
         - +1.4 %
         - +3.0 %
         - the running loop read 36 degrees at tt and 0.9 V, and 41 at 0.5 V
-      * - Degenerated shunt, zero at 16 MHz, XMRD at 60 um (kept, e7af542)
+      * - Degenerated shunt, zero at 16 MHz, XMRD at 60 um (e7af542)
         - +1.7 %
         - +3.2 %
         - 50 to 96 degrees and at least 14.4 dB everywhere, settling missed at ss
@@ -1424,6 +1424,14 @@ Sizing attempts
         - +1.8 %
         - +3.2 %
         - 47.1 degrees at ss_cold and 0.5 V, no gain in settling, not kept
+      * - XMRK at 2 um, a weaker boost
+        - +1.3 %
+        - +2.4 %
+        - vring's mean at ss_cold and 1.3 V rose to 1.91 %, not kept
+      * - XMRD at 48 um after vtoi moved onto vring (kept, 291de06)
+        - +1.3 %
+        - +3.0 %
+        - with XMRD at 60 um the shunt went off at ff_cold and ff_hot, and at 52 um at ff_cold
 
 Design failures
    Input pair at vring's level. With the pair's gates at 1.5 to 1.7 V and a PMOS mirror load, the tail sits near 0.9 V and the mirror's diode near 1.0 V, so the pair runs with 0.1 V of VDS. Source followers shifted the inputs by 0.84 V and left the tail at 0.09 V. The inputs now come from the two dividers at 1.0 V.
@@ -1439,10 +1447,10 @@ Design failures
    Shunt gm at high current. Without degeneration the crossover rose from 48 MHz at 0.5 V to 103 MHz at 1.3 V at tt. XRSH holds it between 20 and 45 MHz over every corner and vctrl.
 
 Planted fault
-   ``tests/faults/reg_compensation.patch`` ties XCZ to aout instead of cz, so the loop loses its zero. On a patched copy, ``reg_loop`` at vctrl 0.9 V read 42.8 degrees at tt, 46.6 at ss_cold, 50.3 at ss_hot, 50.4 at ff_cold and 42.3 at ff_hot, so the row reg_pm_mid fails at tt and ff_hot while the clean circuit reads 67.0 to 75.7 degrees there. At vctrl 0.5 V the same slip read 36 to 47 degrees.
+   ``tests/faults/reg_compensation.patch`` ties XCZ to aout instead of cz, so the loop loses its zero. On a patched copy, ``reg_loop`` at vctrl 0.9 V on the extracted core read 45.5 degrees at tt, 51.0 at ss_cold, 59.2 at ss_hot, 37.0 at ff_cold and 45.3 at ff_hot, with gain margins of 7.7 to 12.0 dB, so the row reg_pm_mid fails at ff_cold while the clean circuit reads 68.9 to 72.0 degrees there. On the schematic core the same slip read 42.8 degrees at tt and 42.3 at ff_hot.
 
 What is still missed
-   reg_settle: at ss_cold and ss_hot vring still strays up to 2.6 to 3.6 % above its level from 10 ns after enable on (1.8 % at tt, at most 1.0 % at ff). The ring reaches full swing 6.5 to 7.1 ns after enable at ss, so the 10 ns mark comes 3 ns after the ring's current step, and the overshoot then decays with the integrator's zero. The feed follows ngate while the ring's current follows vbp, which settles later, and a weaker boost (XMRK at 2 um) lowered the overshoot at 0.9 V to 2.3 % at ss_hot but raised vring's mean at ss_cold and 1.3 V to 1.91 %. A faster zero costs phase at vctrl 0.5 V, where the margin is 52 degrees.
+   reg_settle: from 10 ns after enable on, vring still strays up to 3.31 % above its level at ss_cold and 3.07 to 3.15 % at ss_hot, and 2.27 % at tt at vctrl 1.3 V. The ring reaches full swing 6.9 to 7.4 ns after enable at ss, so the 10 ns mark comes about 3 ns after the ring's current step, and the overshoot then decays with the integrator's zero. The feed follows ngate while the ring's current follows vbp, which settles later, and a weaker boost (XMRK at 2 um) lowered the overshoot at 0.9 V to 2.3 % at ss_hot but raised vring's mean at ss_cold and 1.3 V to 1.91 %. A faster zero costs phase at vctrl 0.5 V, where the margin is 53 degrees.
 
 CPU time
-   On the schematic ``reg_loop`` at five corners makes 35 runs of 40 ns (20 without the pulse, one at each vctrl, and 15 with it), about 300 s of analysis, and the whole ``signoff sim`` of it took 309 CPU seconds. ``reg_powerup`` took 32 s of analysis at five corners. The extracted core runs about three times slower, so ``reg_loop`` would take about 16 CPU minutes on it.
+   On the extracted core with a 5 ps step, ``reg_loop`` at five corners made 35 runs of 40 ns (20 without the pulse, one at each vctrl, and 15 with it) in 844 s of analysis. With the 10 ps step its runs at tt and ss_cold took 53 % of that time, so the bench takes about 450 s, 7.5 CPU minutes. ``reg_powerup`` took 84 s of analysis at five corners, and the regulator's run in ``current`` about 14 s at tt.
