@@ -1313,7 +1313,7 @@ Loop measurement
 
    With ``.options klu`` the step version of the bench at tt and vctrl 0.9 V took 17.1 s of analysis against 20.2 s with the sparse solver (schematic), with the same figures to 0.01 degree and 0.01 dB. A 10 ps time step in place of 5 ps moved the margins by at most 1.1 degrees and 0.15 dB and the rail's figures by 0.01 % at tt and ss_cold on the extracted core, in 153.6 s of analysis against 291.0 s, so the bench runs with 10 ps.
 
-.. list-table:: ``reg_loop``, phase margin (deg), gain margin (dB) and crossover (MHz), extracted core, 5 ps step
+.. list-table:: ``reg_loop``, phase margin (deg), gain margin (dB) and crossover (MHz), extracted core, commit 06f126d
    :header-rows: 1
 
    * - Corner
@@ -1321,25 +1321,25 @@ Loop measurement
      - vctrl 0.9 V
      - vctrl 1.3 V
    * - tt
-     - 55.1, 20.2, 34.6
-     - 68.9, 19.1, 37.1
-     - 92.3, 22.4, 27.6
+     - 55.1, 20.1, 34.6
+     - 68.6, 19.0, 37.1
+     - 91.7, 22.2, 27.8
    * - ss_cold
      - 52.9, 21.3, 31.1
      - 70.0, 19.2, 34.0
-     - 91.1, 23.6, 25.5
+     - 90.1, 23.4, 25.9
    * - ss_hot
-     - 59.0, 24.4, 25.2
-     - 70.1, 20.8, 29.2
-     - 105.4, 23.6, 16.7
+     - 59.0, 24.3, 25.2
+     - 70.0, 20.8, 29.2
+     - 104.4, 23.6, 16.8
    * - ff_cold
-     - 54.3, 18.3, 45.1
-     - 68.9, 19.4, 40.6
-     - 87.0, 20.7, 39.6
+     - 53.9, 18.5, 45.1
+     - 68.6, 19.3, 40.7
+     - 86.8, 20.7, 39.6
    * - ff_hot
-     - 64.0, 22.2, 32.6
-     - 72.0, 19.7, 37.8
-     - 95.9, 24.1, 26.8
+     - 64.2, 22.2, 32.7
+     - 71.5, 19.7, 37.8
+     - 95.2, 24.0, 26.7
 
 .. list-table:: vring from the same runs: mean error over 30 to 40 ns, largest error from 10 ns after enable on (both in % of 8/9 vdd), and the shunt's current (mA)
    :header-rows: 1
@@ -1453,4 +1453,4 @@ What is still missed
    reg_settle: from 10 ns after enable on, vring still strays up to 3.31 % above its level at ss_cold and 3.07 to 3.15 % at ss_hot, and 2.27 % at tt at vctrl 1.3 V. The ring reaches full swing 6.9 to 7.4 ns after enable at ss, so the 10 ns mark comes about 3 ns after the ring's current step, and the overshoot then decays with the integrator's zero. The feed follows ngate while the ring's current follows vbp, which settles later, and a weaker boost (XMRK at 2 um) lowered the overshoot at 0.9 V to 2.3 % at ss_hot but raised vring's mean at ss_cold and 1.3 V to 1.91 %. A faster zero costs phase at vctrl 0.5 V, where the margin is 53 degrees.
 
 CPU time
-   On the extracted core with a 5 ps step, ``reg_loop`` at five corners made 35 runs of 40 ns (20 without the pulse, one at each vctrl, and 15 with it) in 844 s of analysis. With the 10 ps step its runs at tt and ss_cold took 53 % of that time, so the bench takes about 450 s, 7.5 CPU minutes. ``reg_powerup`` took 84 s of analysis at five corners, and the regulator's run in ``current`` about 14 s at tt.
+   On the extracted core ``reg_loop`` at five corners makes 35 runs of 40 ns (20 without the pulse, one at each vctrl, and 15 with it). With the 10 ps step they took 461 s of analysis (844 s with 5 ps), and the whole ``signoff sim`` of the bench 499 CPU seconds on commit 06f126d. ``reg_powerup`` took 84 s of analysis at five corners, and the regulator's run in ``current`` about 14 s at tt.
