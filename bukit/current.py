@@ -1,4 +1,4 @@
-"""Supply current of the macro at 1.0 GHz, with the ring regulator's feed excess and its own current."""
+"""Supply current of the macro at 1.0 GHz."""
 
 import sys
 

@@ -1,4 +1,4 @@
-"""Ring regulator: vring's level and settling, and the shunt loop's margins from a current pulse in the running circuit."""
+"""Ring regulator's rail and loop margins."""
 
 import math
 import re
@@ -225,7 +225,7 @@ def main():
     print(f"reg_loop at {corner['name']}, vctrl {vctrl:g} V", flush=True)
     feeds = feed_devices(spice.cells())
 
-    # level, settling and running currents, from the run without the pulse
+    # read the level, settling and running currents from the run without the pulse
     plain = run("reg_plain", vctrl, vdd, feeds, 0.0)
     time = plain["time"]
     start = time[-1] - MEAN_SPAN
@@ -242,7 +242,7 @@ def main():
     if shunt <= 0:
         raise RuntimeError("the shunt carries no current while the ring runs, so the loop has no working point")
 
-    # the same run with the pulse
+    # repeat the run with the pulse
     pulsed = run("reg_pulse", vctrl, vdd, feeds, INJECT_GATE)
     if len(pulsed["time"]) != len(time) or numpy.max(numpy.abs(pulsed["time"] - time)) > 1e-15:
         raise RuntimeError("the two runs do not share their time points")

@@ -1,4 +1,4 @@
-"""Power-up figures: vring's level when en rises after the supply ramp, and the ring's start."""
+"""Power-up of the ring regulator."""
 
 import os
 import sys
