@@ -1034,3 +1034,289 @@ Planted fault
 
 CPU time of the supply-noise benches
    The first clean-clone CI run with the ripple and step benches, the supply_compensation fault and the compensated core (commit 206cb62) took 186.7 CPU minutes of user time, over the ceiling of about 180. Its trim searches made 130 runs of 20 ns, 32.0 CPU minutes of analysis time, because every search started from vctrl 0.9 V, which the noise-sized chain puts at 0.64 to 1.04 GHz, and took two or three runs. Each search now starts from a fixed guess for its corner, between the trimmed vctrl at the corner's own supply and at 1.8 V in that run, and steps with the measured gain of 2.0 GHz/V. In the CI run of f94a252 most searches ended after one run, the trims made 66 runs (13.7 CPU minutes), and the whole run took 166.1 CPU minutes and 31.9 minutes on 8 cores. The figures of the two runs differ only through the slightly different trimmed vctrl. At ff_hot, for example, supply_step read 3.96 and 4.05 % and ripple_130mhz 4.00 and 4.03 ps, each just under its limit in the first run and just over it in the second.
+
+Converter on vring and CPU minutes
+----------------------------------
+
+The converter's amplifiers, its bias hold, the restoring inverters and the first cross-coupled pair run from vring. The predrivers, the second cross-coupled pair, the clk driver and the divider stay on vdd, so clk still swings rail to rail. The predrivers are the level shift: their inputs ``rail1`` and ``rail2`` swing from 0 to vring, so a predriver PMOS whose input rests high keeps vdd - vring of gate drive.
+
+KLU solver
+   ngspice's KLU solver (``.options klu``) now runs every transient deck: the plain decks except the core bench's (``benches/core.sp``), the trim circuit of ``bukit/trim.py``, which the duty, current, pushing, model, noise, ripple and supply_step benches use, and the transient decks of the headroom and pushing_terms benches. The ``.noise`` decks of the noise bench keep ``.options sparse``, because KLU breaks ``.noise``. The default solver of this ngspice is Sparse 1.3, and every log names the solver that it used.
+
+   Each bench was run once at tt, with its samples, on a worktree of commit 3bd641e (extracted core, before the rail split), as ``signoff sim signoff/bukit_clock.toml BENCH --corner tt -j 1``, and once on a copy of it with the KLU line added. The two runs of a bench ran at the same time, so that both saw the same load on the machine. The table gives the sum of the analysis times that ngspice prints (``rusage time``) over the bench's runs.
+
+   .. list-table:: Analysis time at tt on commit 3bd641e, seconds
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - Sparse
+        - KLU
+        - Change
+      * - tuning
+        - 1
+        - 25.5
+        - 19.9
+        - -21.8 %
+      * - startup (with 24 samples)
+        - 26
+        - 316.1
+        - 254.9
+        - -19.4 %
+      * - ramp (with 4 samples)
+        - 5
+        - 137.7
+        - 108.4
+        - -21.3 %
+      * - headroom
+        - 1
+        - 30.6
+        - 24.8
+        - -19.1 %
+      * - pushing
+        - 6
+        - 74.1
+        - 60.9
+        - -17.8 %
+      * - pushing_terms (its DC sweep on Sparse in both)
+        - 6
+        - 73.9
+        - 63.4
+        - -14.2 %
+      * - duty (with 12 samples)
+        - 23
+        - 284.5
+        - 231.2
+        - -18.7 %
+      * - current
+        - 1
+        - 12.3
+        - 10.7
+        - -13.0 %
+      * - model
+        - 9
+        - 92.7
+        - 76.5
+        - -17.4 %
+      * - standby
+        - 1
+        - 8.0
+        - 6.6
+        - -18.0 %
+      * - divider
+        - 1
+        - 43.7
+        - 34.5
+        - -21.0 %
+      * - count
+        - 2
+        - 638.8
+        - 505.9
+        - -20.8 %
+      * - ripple
+        - 2
+        - 147.0
+        - 125.9
+        - -14.4 %
+      * - supply_step
+        - 2
+        - 49.6
+        - 45.0
+        - -9.3 %
+      * - noise (three transients, two ``.noise`` decks on Sparse)
+        - 5
+        - 34.8
+        - 28.7
+        - -17.4 %
+      * - core (``signoff/vco_core.toml``, not changed)
+        - 1
+        - 24.6
+        - 18.6
+        - -24.2 %
+      * - all
+        - 92
+        - 1993.9
+        - 1615.9
+        - -19.0 %
+
+   Every printed figure agreed between the two solvers to the last digit or within two units of it, apart from the model bench, whose error at vctrl 0.9 V read 0.442 % against 0.434 % (0.231 against 0.239 % at 1.7 V, 1.140 against 1.132 % at 1.9 V). The count bench read 40 and 78 counts at 0.80008 and 1.5721 GHz with both, the ripple bench 3.29, 2.88 and 4.38 ps, and the supply_step bench 6.03 % with both. At the same ratio the count bench's ten runs in CI take about 43.5 CPU minutes instead of 54.9.
+
+CPU minutes of CI with the regulator
+   The CI run of f94a252 took 166.1 CPU minutes of user time, of which 137.1 were ngspice's analysis. With the changes of the table above, the benches' 122.7 minutes become about 99.6, and the faults' 14.5 about 12, so the analysis time falls to about 111.5 minutes.
+
+   The regulator's cost was read from ngspice's ``rusage all`` on one 20 ns trim run at tt on the schematic macro, once with ``ring_reg`` and once with an ideal source for vring (a scratch deck outside the project). Both made 4014 time points. The regulator's 18 MOS devices and 12 resistors raised the Newton iterations by 0.9 % (12304 against 12192) and the time of each by 41 us (287 against 245 us). The extracted macro of 3bd641e spends 683 us on each iteration (28866 iterations for 20 ns at vctrl 1.3 V, 19.7 s with KLU), so the first cut of the regulator adds about 7 % to every ring transient. Each device more adds about 1.4 us per iteration, or 0.2 %.
+
+   The estimate of a whole CI run with the regulator in every ring transient is then 29 minutes outside ngspice, about 118 to 122 minutes of analysis (7 % over 111.5 for the first cut, 9 % for a regulator of about 40 devices), less about 3.7 minutes for the supply_compensation fault, which goes with XMCM, plus the 10 to 20 minutes that the plan gives for the regulator's own benches and fault: about 154 to 167 CPU minutes against the ceiling of about 180. Runs of the same work have varied by about 7 % on this machine. A ripple or step bench that has to start its disturbance later, for a vring that settles slowly, costs about 0.45 CPU minutes more over the five corners for every 10 ns of delay, each.
+
+Amplifiers on vring at ss_cold
+   With both tails of the self-biased amplifier on vring (the split of 792017f), clk stopped at ss_cold: the duty bench's trim found 1.0 GHz at vctrl 1.0103 V, with vring at 1.49 V, but the amplifier outputs ``side1`` and ``side2`` swung only between about 0.46 and 1.0 V, and the restoring inverters never switched. The bias node settled at 0.67 V, so the NMOS tail had 0.67 V of gate drive and the PMOS tail about 0.84 V, each near its threshold at ss_cold. The thresholds of a PMOS and an NMOS tail on one bias node add up to nearly the whole rail there, and wider tails only add current in proportion. The amplifiers now have a PMOS tail alone, and the NMOS inputs go straight to the enable switch. The PMOS inputs make the decision at the ring's crossing level (0.25 to 0.39 V), so the tail that is kept is the one that sets their current.
+
+   The attempts were run at the trimmed vctrl of each corner with a scratch deck outside the project's benches, on the macro's schematic with the first cut of ring_reg, on the working copy of 792017f. The table gives the clk duty. Where it names an ideal vring, vring came from a source instead of the regulator.
+
+   .. list-table:: clk duty at 1.0 GHz (%)
+      :header-rows: 1
+
+      * - Converter
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - both tails (792017f)
+        - 48.63
+        - no clk; 45.93 with an ideal vring of 1.60 V
+        - 48.19
+        - 48.65
+        - 47.29
+      * - both tails and both enable switches twice as wide
+        -
+        - 35.22 and 40.61 with an ideal vring of 1.49 and 1.51 V
+        -
+        -
+        -
+      * - PMOS tail removed
+        - 46.64
+        - 46.94
+        - 46.11
+        - 46.63
+        - 46.07
+      * - NMOS tail removed
+        - 47.21
+        - 47.49
+        - 46.96
+        - 47.15
+        - 47.04
+      * - NMOS tail removed, predriver NMOS 4.5 um
+        - 48.50
+        - 49.01
+        - 48.86
+        - 48.50
+        - 48.25
+      * - NMOS tail removed, predriver NMOS 5.25 um
+        - 48.91
+        - 49.47
+        - 49.47
+        - 48.87
+        - 48.57
+      * - NMOS tail removed, predriver NMOS 6 um, kept
+        - 49.10
+        - 49.70
+        - 49.70
+        - 48.69
+        - 48.84
+
+Predriver threshold
+   With its NMOS at 3 um, half the PMOS, a predriver's threshold sits near vdd / 2, above the middle of its input's 0 to vring swing, so clk rises late and falls early. With the NMOS tail removed, clk came out at 46.96 to 47.49 % over the corners. The second cross-coupled pair averages the two rails' edges, but only in part. The predrivers' NMOS is now 6/0.15 um, as wide as the PMOS. A doubled restoring inverter and first pair (6 and 3 um, 1.5 and 0.75 um) moved the nominal duty at tt to 49.86 % and left the mismatch spread as it was (48.42 to 51.02 %, sigma 0.77 points over 12 samples), so it was not kept.
+
+Stages on vdd
+   The duty bench prints the mean current of the converter's stages on vdd at the 1.0 GHz trim (``conv_vdd_current``) and the current of a predriver PMOS while its input rests at vring (``predriver_leak``), and the standby bench prints the current of the same stages with en low (``conv_vdd_standby``), where ``rail2`` rests at vring. The first cut of ring_reg holds vring below its reference at ff_hot (1.548 V running and 1.619 V with en low, against 1.689 V at 1.9 V), so the dropout there is 0.28 to 0.35 V instead of the designed 0.21 V. The figures at the designed dropout come from the scratch deck with an ideal vring of 1.689 V.
+
+   .. list-table:: Current of the converter's stages on vdd
+      :header-rows: 1
+
+      * - Corner
+        - vring, running
+        - ``conv_vdd_current``
+        - ``predriver_leak``
+        - ``conv_vdd_standby``
+      * - tt
+        - 1.515 V
+        - 534.9 uA
+        - 0.076 uA
+        - 0.033 uA (vring 1.591 V)
+      * - ss_cold
+        - 1.467 V
+        - 461.3 uA
+        - 0.001 uA
+        -
+      * - ss_hot
+        - 1.430 V
+        - 472.8 uA
+        - 0.162 uA
+        -
+      * - ff_cold
+        - 1.566 V
+        - 627.4 uA
+        - 0.533 uA
+        -
+      * - ff_hot
+        - 1.548 V
+        - 652.2 uA
+        - 13.58 uA
+        - 7.44 uA (vring 1.619 V)
+      * - ff_hot, ideal vring of 1.689 V
+        - 1.689 V
+        -
+        - 3.0 uA
+        - 3.0 uA
+
+   Each predriver PMOS passes about 3 uA at ff_hot while its input rests high at the designed dropout, about 0.04 % of the locked 8 mA and under 1 % of the en-low current. The level that it holds down moves by millivolts. The predrivers therefore keep their 6/0.15 um PMOS. A longer one would raise its threshold through the reverse short-channel effect, but would load the vring rails with more gate for the same drive.
+
+Duty, start-up and count after the split
+   ``signoff sim signoff/bukit_clock.toml BENCH --corner C --schematic`` on the working copy that became b098829, with the first cut of ring_reg, gave the figures below. The schematic core runs faster than the drawn one, so the figures are optimistic for speed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Figures
+        - Limit
+      * - duty at tt, ss_cold, ss_hot, ff_cold, ff_hot
+        - 49.106, 49.745, 49.701, 48.679, 48.829 %
+        - 45 to 55 %
+      * - duty_mismatch, 12 samples at tt
+        - 47.707 to 50.465 % (sigma 0.83 points)
+        - 45 to 55 %
+      * - ring_duty at the same corners
+        - 50.033, 50.079, 50.088, 50.017, 50.050 %
+        - 49.5 to 50.5 %
+      * - conv_startup at vctrl 0.9 V, ss_cold and ss_hot
+        - 6.611 and 7.161 ns (startup 6.438 and 7.027 ns)
+        - at most 10 ns
+      * - count at vctrl 0.9 and 1.3 V, ss_cold
+        - 0 and 0 (38 counts at 0.760 GHz, 76 at 1.525 GHz)
+        - at most 1
+      * - count at vctrl 0.9 and 1.3 V, ff_hot
+        - 1 and 1 (64 counts at 1.272 GHz, 115 at 2.291 GHz)
+        - at most 1
+      * - ramp_start at tt
+        - 0
+        - 0
+
+   The mismatch spread of the duty is about twice that of the converter on vdd (48.17 to 49.34 % in the CI run of f94a252). The converter with both tails on vring gave 48.04 to 50.66 % (sigma 0.75) over the same 12 samples at tt, so the spread comes from the split, not from the tail.
+
+Supply noise with the first-cut regulator
+   The ripple bench now fits vring's tones as it fits vdd's, with a level, a slope and a bend beside them, and prints vring's tone over vdd's in dB at each tone (``vring_rejection_10mhz`` and so on, at most -20 dB). It refuses a run whose vring moves by more than 1 mV over the 8 ns before the tones, the tone that -20 dB leaves of 10 mV. The supply_step bench refuses a run whose vring moves by more than 10 mV over the 6 ns before the first step, which would shift the settled period by about 0.1 %. With the first cut of ring_reg, vring falls to about 1.51 V at tt 10 ns after enable and climbs back over about 40 ns, so both benches refuse their runs at tt (19.1 mV before the tones, 15.0 mV before the steps), and the ripple bench refuses ss_cold, where the clk period still moved by 1.5 % before the tones.
+
+   The figures below come from a copy of the working copy that became 22d7c8f, taken before the step bench's vring check, in which the tones and the first step start at 60 ns, where vring had settled within 0.6 mV, run with ``signoff sim ... --schematic``. They are schematic figures with the first cut of ring_reg, against the figures of the extracted core before the split (CI run of f94a252).
+
+   .. list-table:: Ripple (ps per 10 mV at 10.7, 37.3 and 131.9 MHz) and steps (%)
+      :header-rows: 1
+
+      * - Figure
+        - tt, before
+        - tt, on vring
+        - ss_cold, before
+        - ss_cold, on vring
+      * - clk
+        - 3.29, 2.88, 4.38
+        - 21.56, 18.99, 12.05
+        - 16.18, 15.35, 15.10
+        - 22.98, 19.96, 12.42
+      * - ring crossings
+        - 0.48, 0.05, 2.89
+        - 20.68, 18.28, 12.00
+        - 3.75, 1.42, 2.21
+        - 21.45, 18.61, 12.21
+      * - vring's tone over vdd's
+        -
+        - -13.24, -15.72, -25.30 dB
+        -
+        - -12.14, -13.67, -20.67 dB
+      * - supply_step, supply_step_ring
+        - 6.03, 3.00
+        - 8.22, 8.30
+        - 12.86, 2.86
+        - 9.11, 8.69
+
+   The converter's part (clk less the ring's crossings) fell from about 12 ps to about 1.5 ps per 10 mV at ss_cold, so the split does what it is meant to. The ring's own term grew instead: vring carries 2.2 mV of a 10 mV tone at 10.7 MHz, and the ring's period after a step moves as much as clk's. This is the regulator's and the core's to close, and signoff/pending lists the rows with these figures.
