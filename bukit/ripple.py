@@ -17,8 +17,10 @@ AMPLITUDE = 0.010
 # figures per 10 mV of ripple
 REFERENCE = 0.010
 
-RIPPLE_START = 20e-9
-STOP = 220e-9
+# vring overshoots after enable and settles within 1 mV only by about 24 ns at tt
+# and ss_cold, so the tones start at 30 ns.
+RIPPLE_START = 30e-9
+STOP = 230e-9
 
 # The fit starts 10 ns after the ripple, so that the bias chain's response to the
 # ripple's onset has died away. The drift term takes up what is left.

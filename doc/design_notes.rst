@@ -1144,9 +1144,9 @@ KLU solver
 CPU minutes of CI with the regulator
    The CI run of f94a252 took 166.1 CPU minutes of user time, of which 137.1 were ngspice's analysis. With the changes of the table above, the benches' 122.7 minutes become about 99.6, and the faults' 14.5 about 12, so the analysis time falls to about 111.5 minutes.
 
-   The regulator's cost was read from ngspice's ``rusage all`` on one 20 ns trim run at tt on the schematic macro, once with ``ring_reg`` and once with an ideal source for vring (a scratch deck outside the project). Both made 4014 time points. The regulator's 18 MOS devices and 12 resistors raised the Newton iterations by 0.9 % (12304 against 12192) and the time of each by 41 us (287 against 245 us). The extracted macro of 3bd641e spends 683 us on each iteration (28866 iterations for 20 ns at vctrl 1.3 V, 19.7 s with KLU), so the first cut of the regulator adds about 7 % to every ring transient. Each device more adds about 1.4 us per iteration, or 0.2 %.
+   The regulator's cost was read from ngspice's ``rusage all`` on one 20 ns trim run at tt on the schematic macro, once with ``ring_reg`` and once with an ideal source for vring (a scratch deck outside the project). Both made 4014 time points. The regulator's 18 MOS devices and 12 resistors raised the Newton iterations by 0.9 % (12304 against 12192) and the time of each by 41 us (287 against 245 us). The extracted macro of 3bd641e spends 683 us on each iteration (28866 iterations for 20 ns at vctrl 1.3 V, 19.7 s with KLU), so the first cut of the regulator adds about 7 % to every ring transient. The regulator of 0bd810f (25 MOS devices and 20 resistors) measured the same way raised the time of an iteration by about 70 us (12272 iterations), about 10 % of the extracted macro's. The machine was shared while these runs were made, so each deck ran five times, interleaved, and the figures are the shortest of each: 3.52 and 2.99 s for the first cut and its ideal rail, 3.80 and 2.93 s for 0bd810f and its ideal rail.
 
-   The estimate of a whole CI run with the regulator in every ring transient is then 29 minutes outside ngspice, about 118 to 122 minutes of analysis (7 % over 111.5 for the first cut, 9 % for a regulator of about 40 devices), less about 3.7 minutes for the supply_compensation fault, which goes with XMCM, plus the 10 to 20 minutes that the plan gives for the regulator's own benches and fault: about 154 to 167 CPU minutes against the ceiling of about 180. Runs of the same work have varied by about 7 % on this machine. A ripple or step bench that has to start its disturbance later, for a vring that settles slowly, costs about 0.45 CPU minutes more over the five corners for every 10 ns of delay, each.
+   The estimate of a whole CI run with the regulator in every ring transient is then 29 minutes outside ngspice, about 123 minutes of analysis (10 % over 111.5 for the regulator of 0bd810f), about 1 minute for the 10 ns that the ripple bench and the fixed-VSG ripple run of pushing_terms now wait for vring, less about 3.7 minutes for the supply_compensation fault, which goes with XMCM, plus the 10 to 20 minutes that the plan gives for the regulator's own benches and fault: about 159 to 169 CPU minutes against the ceiling of about 180. Runs of the same work have varied by about 7 % on this machine. A ripple or step bench that has to start its disturbance later, for a vring that settles slowly, costs about 0.45 CPU minutes more over the five corners for every 10 ns of delay, each.
 
 Amplifiers on vring at ss_cold
    With both tails of the self-biased amplifier on vring (the split of 792017f), clk stopped at ss_cold: the duty bench's trim found 1.0 GHz at vctrl 1.0103 V, with vring at 1.49 V, but the amplifier outputs ``side1`` and ``side2`` swung only between about 0.46 and 1.0 V, and the restoring inverters never switched. The bias node settled at 0.67 V, so the NMOS tail had 0.67 V of gate drive and the PMOS tail about 0.84 V, each near its threshold at ss_cold. The thresholds of a PMOS and an NMOS tail on one bias node add up to nearly the whole rail there, and wider tails only add current in proportion. The amplifiers now have a PMOS tail alone, and the NMOS inputs go straight to the enable switch. The PMOS inputs make the decision at the ring's crossing level (0.25 to 0.39 V), so the tail that is kept is the one that sets their current.
@@ -1319,4 +1319,38 @@ Supply noise with the first-cut regulator
         - 12.86, 2.86
         - 9.11, 8.69
 
-   The converter's part (clk less the ring's crossings) fell from about 12 ps to about 1.5 ps per 10 mV at ss_cold, so the split does what it is meant to. The ring's own term grew instead: vring carries 2.2 mV of a 10 mV tone at 10.7 MHz, and the ring's period after a step moves as much as clk's. This is the regulator's and the core's to close, and signoff/pending lists the rows with these figures.
+   The converter's part (clk less the ring's crossings) fell from 12 to 14 ps to at most 1.5 ps per 10 mV at ss_cold, so the split does what it is meant to. The ring's own term grew instead: vring carries 2.2 mV of a 10 mV tone at 10.7 MHz, and the ring's period after a step moves as much as clk's. This is the regulator's and the core's to close, and signoff/pending lists the rows with these figures.
+
+Supply noise with the regulator of 0bd810f
+   After the merge of 0bd810f, whose regulator overshoots to about 1.624 V at tt 8 to 12 ns after enable and comes within 1 mV of its level by about 24 ns, the ripple bench refused its runs at tt and ss_cold (vring moved -6.4 and -8.0 mV over the 8 ns before the tones). The tones now start at 30 ns and the fit ends at 230 ns. The supply_step bench passed its check (vring moved less than 10 mV), so its steps still start at 20 ns. The figures are from ``signoff sim ... --schematic`` on the merge commit 6eead1b, the ripple runs with the tones at 30 ns, and vtoi's PMOS mirror is still on vdd there. The core with the whole of vtoi on vring (2346b6e) was run once in a scratch merge of both branches, and its figures are in the last two columns.
+
+   .. list-table:: Ripple (ps per 10 mV at 10.7, 37.3 and 131.9 MHz) and steps (%)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - tt, vtoi on vring
+        - ss_cold, vtoi on vring
+      * - clk
+        - 19.65, 19.68, 11.68
+        - 21.71, 21.75, 11.70
+        - 13.97, 6.92, 1.62
+        - 16.50, 10.08, 1.98
+      * - ring crossings
+        - 19.36, 18.90, 11.70
+        - 21.13, 20.26, 11.67
+        - 12.45, 6.19, 1.71
+        - 14.14, 8.58, 2.13
+      * - vring's tone over vdd's
+        - -22.1, -13.8, -30.4 dB
+        - -18.7, -12.6, -26.7 dB
+        - -6.9, -12.5, -21.7 dB
+        - -7.3, -10.9, -20.6 dB
+      * - supply_step, supply_step_ring
+        - 7.82, 7.98
+        - 8.41, 8.22
+        - 2.09, 1.89
+        - 2.36, 2.09
+
+   With vtoi's PMOS mirror on vdd the ring's edges follow vdd although vring keeps only 0.78 mV of the 10.7 MHz tone at tt, so the error comes through the bias chain's mirror. With the whole of vtoi on vring the step rows are met at tt and ss_cold, the 131.9 MHz tone falls to 1.6 to 2.0 ps, and vring itself then keeps 4.3 to 4.5 mV of the 10.7 MHz tone. clk and the ring's crossings differ by at most 2.4 ps per 10 mV at any tone. The same runs gave the duty 50.03 % at ss_cold and 49.21 % at ff_hot (49.82 % at ss_cold with vtoi on vring), conv_startup 6.64 ns at ss_cold and 7.18 ns at ss_hot, and, with en low at ff_hot, 3.70 uA in the converter's stages on vdd at vring 1.686 V.

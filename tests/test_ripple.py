@@ -153,8 +153,8 @@ def test_supply_puts_three_sines_in_series_ahead_of_the_resistor():
     assert lines[0] == "Vsupply vdd_dc 0 {vdd}"
     assert [line.split()[1:3] for line in lines[1:]] == [["vdd_tone1", "vdd_dc"], ["vdd_tone2", "vdd_tone1"],
                                                           ["vdd_source", "vdd_tone2"]]
-    assert "SIN(0 0.01 1.07e+07 20n)" in lines[1]
-    assert "SIN(0 0.01 1.319e+08 20n)" in lines[3]
+    assert "SIN(0 0.01 1.07e+07 30n)" in lines[1]
+    assert "SIN(0 0.01 1.319e+08 30n)" in lines[3]
 
 
 def test_tones_are_not_multiples_of_one_another():
