@@ -1353,4 +1353,4 @@ Supply noise with the regulator of 0bd810f
         - 2.09, 1.89
         - 2.36, 2.09
 
-   With vtoi's PMOS mirror on vdd the ring's edges follow vdd although vring keeps only 0.78 mV of the 10.7 MHz tone at tt, so the error comes through the bias chain's mirror. With the whole of vtoi on vring the step rows are met at tt and ss_cold, the 131.9 MHz tone falls to 1.6 to 2.0 ps, and vring itself then keeps 4.3 to 4.5 mV of the 10.7 MHz tone. clk and the ring's crossings differ by at most 2.4 ps per 10 mV at any tone. The same runs gave the duty 50.03 % at ss_cold and 49.21 % at ff_hot (49.82 % at ss_cold with vtoi on vring), conv_startup 6.64 ns at ss_cold and 7.18 ns at ss_hot, and, with en low at ff_hot, 3.70 uA in the converter's stages on vdd at vring 1.686 V.
+   With vtoi's PMOS mirror on vdd the ring's edges follow vdd although vring keeps only 0.78 mV of the 10.7 MHz tone at tt, so the error comes through the bias chain's mirror. With the whole of vtoi on vring the step rows are met at tt and ss_cold, the 131.9 MHz tone falls to 1.6 to 2.0 ps, and vring itself then keeps 4.3 to 4.5 mV of the 10.7 MHz tone. clk and the ring's crossings differ by at most 2.4 ps per 10 mV at any tone. At ff_cold and ff_hot the clk figures read 22.58, 20.01 and 12.19 ps and 21.39, 19.28 and 10.76 ps, with vring at -26.2, -15.3 and -32.0 dB and -23.4, -14.8 and -30.1 dB, and supply_step read 6.88 % at ff_hot. At ss_hot vring peaks near 1.556 V 12 to 16 ns after enable and comes within 1 mV of its level only by about 32 ns, so the ripple bench refuses the run there (-3.1 mV before the tones). Either the regulator settles sooner or the tones move to 40 ns, about 0.5 CPU minutes more over the corners. The same runs gave the duty 50.03 % at ss_cold and 49.21 % at ff_hot (49.82 % at ss_cold with vtoi on vring), conv_startup 6.64 ns at ss_cold and 7.18 ns at ss_hot, and, with en low at ff_hot, 3.70 uA in the converter's stages on vdd at vring 1.686 V.
