@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of bukit-clock was reviewed before any circuit was designed, by reading the specification and the plan and working concrete cases through them. A second reading of the plan added cases S1 and S2, the review after the first landing added A1 to A9, and the review after the specification was built added B1 to B8. Each finding below gives its failing case, its severity, the fix that the design now carries, and the test or run that covers it.
+The plan of bukit-clock was reviewed before any circuit was designed, by reading the specification and the plan and working concrete cases through them. A second reading of the plan added cases S1 and S2, the review after the first landing added A1 to A9, and the review after the specification was built added B1 to B9. Each finding below gives its failing case, its severity, the fix that the design now carries, and the test or run that covers it.
 
-A finding is closed only where the run that covers it was made and passed. Open findings are listed in ``signoff/pending`` or are waiting for a block that is not built yet. The R and S rows name the full sign-off run of 2026-12-25 on commit da2ad18. The A rows name the full run with the drawn core that the README records.
+A finding is closed only where the run that covers it was made and passed. Open findings are listed in ``signoff/pending`` or are waiting for a block that is not built yet. The R and S rows name the full sign-off run of 2026-12-25 on commit da2ad18. The A rows give the figures of the full run with the drawn core on commit eeca5d0.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +189,9 @@ A finding is closed only where the run that covers it was made and passed. Open 
      - The large vtoi devices are drawn in wide fingers, and the core bench prints the extracted device count.
      - core bench figure ``devices``, CI's CPU minutes in the README
      - closed in the CI run of f94a252. 320 devices against 463 for the noise sizing in narrow fingers, 166 CPU minutes
+   * - B9
+     - The user documents described the circuit before the regulator, with its en-low and supply-noise figures, no power-up sequence and a wrong frame latency.
+     - misleads users
+     - Rewritten from the CI run of b301968.
+     - README, datasheet, ``signoff/pending``
+     - closed
