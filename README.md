@@ -146,7 +146,7 @@ make test    # measurement tests in Python and the logic tests in Icarus
 
 ## CPU time
 
-Each bench's CPU time is the sum of the analysis times that ngspice prints (`rusage time`) in the logs of its runs over all corners and samples, from the CI run of b301968. That run took 30.4 minutes on 8 cores and 159.3 CPU minutes of user time in all, of which the analysis times in the table make up 131.9. The rest is Magic, netgen and KLayout, the OpenROAD flow, Python and the tests. Runs of the same work have varied by about 7 % on this machine, so the ceiling of about 180 CPU minutes has little margin.
+Each bench's CPU time is the sum of the analysis times that ngspice prints (`rusage time`) in the logs of its runs over all corners and samples, from the CI run of b301968. That run took 30.4 minutes on 8 cores and 159.3 CPU minutes of user time in all, of which the analysis times in the table make up 131.9. The rest is Magic, netgen and KLayout, the OpenROAD flow, Python and the tests. A second clean-clone run of the same benches, on 4fef72a, which changed documents alone, gave the same figures in 35.5 minutes and 188.7 CPU minutes of user time, 157.2 of them analysis. The count bench took 28 % longer there and the startup bench 1 % less, so the same work varies by up to about 20 % between runs on this machine, and a slow run can pass the ceiling of about 180 CPU minutes.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
